@@ -1,0 +1,40 @@
+* fringepump power-down bench
+* ------------------------------------------------------------------------------
+* powerdown.sp: supply current with EN low from a cold start
+* ------------------------------------------------------------------------------
+* The macro never sees EN rise. A second set of the leaf cells, each on its own
+* ammeter and wired as in the macro, gives each block's share.
+.include ../spice/fringepump.spice
+.param t_enable = 1
+.include whole_circuit.inc
+
+* leaf cells on separate ammeters, from a supply of their own
+vsup_share    vdd_share 0 pwl(0 0 1u {vdd})
+vshare_select vdd_share vdd_select dc 0
+vshare_osc    vdd_share vdd_osc    dc 0
+vshare_div    vdd_share vdd_div    dc 0
+vshare_phase  vdd_share vdd_phase  dc 0
+vshare_core   vdd_share vdd_core   dc 0
+vshare_ready  vdd_share vdd_ready  dc 0
+rshare_bias   vdd_share share_ibias 10meg
+rshare_vtest  share_vtest 0 1meg
+xshare_select vdd_select 0 test fuse0 fuse1 fuse2 fuse3 fuse4 search0 search1 search2
++ search3 search4 share_vtest share_trim0 share_trim1 share_trim2 share_trim3 share_trim4 trim_select
+xshare_osc    vdd_osc 0 en share_ibias share_trim0 share_trim1 share_trim2 share_trim3
++ share_trim4 share_clk share_iready oscillator
+xshare_div    vdd_div 0 en share_clk share_q share_qb divider
+xshare_phase  vdd_phase 0 en share_q share_qb share_p1 share_p2 share_s1 share_s2 phase_generator
+xshare_core   vdd_core 0 en share_p1 share_p2 share_s1 share_s2 share_vout pump_core
+xshare_ready  vdd_ready 0 en share_vout share_iready share_ready ready_detector
+xshare_res    share_vout 0 cap_cmim w=74u l=74u
+
+.csparam vdd_corner = {vdd}
+.control
+alter vcode4 dc = $&vdd_corner
+save v(vout) i(vtrimdelta) i(vshare_select) i(vshare_osc) i(vshare_div) i(vshare_phase)
++ i(vshare_core) i(vshare_ready)
+tran 10n 45u 0 100n
+
+source $ROOT/benches/powerdown_measure.ctl
+.endc
+.end

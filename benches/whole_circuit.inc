@@ -1,0 +1,50 @@
+* ------------------------------------------------------------------------------
+* whole_circuit.inc: supplies, stimulus and macro of the whole-circuit benches
+* ------------------------------------------------------------------------------
+* VDD ramps from 0 with EN low and every capacitor discharged. EN and the
+* reference rise at t_enable, which each deck sets. vtrimdelta lets the trim
+* search run the part at 1.2 V whatever the corner's supply.
+
+* supply
+vsup       vdd_ramp 0    pwl(0 0 1u {vdd})
+vtrimdelta vdd      vdd_ramp dc 0
+
+* enable, through 1 kohm with a 1 ns edge, at the supply's level
+ven_shape en_shape 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} 1)
+ben       en_drive 0 v = v(vdd) * v(en_shape)
+ren       en_drive en 1k
+
+* reference current, off in power-down, 10 Mohm and 0.1 pF beside it
+ibias vdd ibias pwl(0 0 {t_enable} 0 {t_enable + 1n} 5u)
+rbias vdd ibias 10meg
+cbias vdd ibias 0.1p
+
+* fuse code, set by the trim search
+vcode0 code0 0 dc 0
+vcode1 code1 0 dc 0
+vcode2 code2 0 dc 0
+vcode3 code3 0 dc 0
+vcode4 code4 0 dc 0
+rcode0 code0 fuse0 1k
+rcode1 code1 fuse1 1k
+rcode2 code2 fuse2 1k
+rcode3 code3 fuse3 1k
+rcode4 code4 fuse4 1k
+
+* test pins held low until the sequencer is placed
+rtest    test    0 1k
+rsearch0 search0 0 1k
+rsearch1 search1 0 1k
+rsearch2 search2 0 1k
+rsearch3 search3 0 1k
+rsearch4 search4 0 1k
+rvtest   vtest   0 1meg
+
+* macro
+xdut vdd 0 en ibias fuse0 fuse1 fuse2 fuse3 fuse4 test vout ready
++ search0 search1 search2 search3 search4 vtest fringepump
+
+* switch gate stand-in, 10 pF as two 5 pF units
+xgate1 vout 0 cap_cmim w=57.7u l=57.7u
+xgate2 vout 0 cap_cmim w=57.7u l=57.7u
+cready ready 0 20f

@@ -1,0 +1,43 @@
+# ------------------------------------------------------------------------------
+# bench_times.py: wall time of each bench from its run folders
+# ------------------------------------------------------------------------------
+# A run's wall time is taken as the time from its deck being written to its log
+# being last written, so it includes ngspice's start-up.
+import os
+import sys
+
+
+def run_times(signoff_folder):
+    """Map (configuration, bench) to the list of run wall times in seconds."""
+    times = {}
+    if not os.path.isdir(signoff_folder):
+        raise FileNotFoundError(f"no sign-off folder {signoff_folder}")
+    for configuration in sorted(os.listdir(signoff_folder)):
+        spec = os.path.join(signoff_folder, configuration, "spec")
+        if not os.path.isdir(spec):
+            continue
+        for bench in sorted(os.listdir(spec)):
+            for folder, _, files in os.walk(os.path.join(spec, bench)):
+                if "run.log" not in files:
+                    continue
+                deck = [name for name in files if name.endswith(".sp")]
+                if not deck:
+                    raise ValueError(f"run folder without a deck: {folder}")
+                start = min(os.path.getmtime(os.path.join(folder, name)) for name in deck)
+                stop = os.path.getmtime(os.path.join(folder, "run.log"))
+                times.setdefault((configuration, bench), []).append(max(stop - start, 0.0))
+    if not times:
+        raise ValueError(f"no runs under {signoff_folder}")
+    return times
+
+
+def main(argv):
+    times = run_times(argv[1])
+    print(f"{'configuration':<24} {'bench':<12} {'runs':>5} {'total s':>9} {'longest s':>10}")
+    for (configuration, bench), values in sorted(times.items()):
+        print(f"{configuration:<24} {bench:<12} {len(values):>5} {sum(values):>9.1f} {max(values):>10.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

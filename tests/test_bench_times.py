@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------------------
+# test_bench_times.py: known answers for the bench wall-time report
+# ------------------------------------------------------------------------------
+import os
+import tempfile
+import unittest
+
+from bench_times import run_times
+
+
+def make_run(root, bench, corner, start, stop):
+    folder = os.path.join(root, "fringepump", "spec", bench, corner)
+    os.makedirs(folder)
+    for name, stamp in (("run.sp", start), ("run.log", stop)):
+        path = os.path.join(folder, name)
+        open(path, "w").close()
+        os.utime(path, (stamp, stamp))
+
+
+class BenchTimes(unittest.TestCase):
+
+    def test_known_times(self):
+        with tempfile.TemporaryDirectory() as root:
+            make_run(root, "pump", "typical", 1000.0, 1180.0)
+            make_run(root, "pump", "fast_hot", 2000.0, 2060.0)
+            make_run(root, "ready", "typical", 3000.0, 3008.0)
+            times = run_times(root)
+        self.assertEqual(sorted(times[("fringepump", "pump")]), [60.0, 180.0])
+        self.assertEqual(times[("fringepump", "ready")], [8.0])
+
+    def test_longest_in_either_order(self):
+        for first, second in ((30.0, 90.0), (90.0, 30.0)):
+            with tempfile.TemporaryDirectory() as root:
+                make_run(root, "trim", "a", 0.0, first)
+                make_run(root, "trim", "b", 0.0, second)
+                self.assertEqual(max(run_times(root)[("fringepump", "trim")]), 90.0)
+
+    def test_missing_folder_fails(self):
+        with self.assertRaises(FileNotFoundError):
+            run_times("/nonexistent/signoff")
+
+    def test_empty_folder_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            with self.assertRaises(ValueError):
+                run_times(root)
+
+    def test_log_without_deck_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            folder = os.path.join(root, "fringepump", "spec", "pump", "typical")
+            os.makedirs(folder)
+            open(os.path.join(folder, "run.log"), "w").close()
+            with self.assertRaises(ValueError):
+                run_times(root)
+
+
+if __name__ == "__main__":
+    unittest.main()
