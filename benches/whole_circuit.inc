@@ -9,9 +9,10 @@
 vsup       vdd_ramp 0    pwl(0 0 1u {vdd})
 vtrimdelta vdd      vdd_ramp dc 0
 
-* enable, through 1 kohm with a 1 ns edge, at the supply's level
-ven_shape en_shape 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} 1)
-ben       en_drive 0 v = v(vdd) * v(en_shape)
+* enable, through 1 kohm with a 1 ns edge
+* A plain source, because a B source of v(vdd) times a shape stalled the
+* whole-circuit transient with "timestep too small" at node en.
+ven_drive en_drive 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
 ren       en_drive en 1k
 
 * reference current, off in power-down, 10 Mohm and 0.1 pF beside it
