@@ -33,7 +33,7 @@ xshare_res    share_vout 0 cap_cmim w=74u l=74u
 alter vcode4 dc = $&vdd_corner
 save v(vout) i(vtrimdelta) i(vshare_select) i(vshare_osc) i(vshare_div) i(vshare_phase)
 + i(vshare_core) i(vshare_ready)
-tran 10n 45u 0 100n
+tran 10n 1005u 0 1u
 
 source $ROOT/benches/powerdown_measure.ctl
 .endc

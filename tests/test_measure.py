@@ -106,7 +106,7 @@ class NoloadMeasure(unittest.TestCase):
 POWERDOWN_DECK = """* power-down measurement test
 vsup vdd_ramp 0 dc 1.32
 vtrimdelta vdd vdd_ramp dc 0
-isupply vdd 0 pwl(0 {early} 25u {early} 40u {late} 45u {late})
+isupply vdd 0 pwl(0 {early} 985u {early} 1000u {late} 1005u {late})
 vshare_select vdd s1 dc 0
 vshare_osc    vdd s2 dc 0
 vshare_div    vdd s3 dc 0
@@ -120,7 +120,7 @@ i4 s4 0 dc 44n
 i5 s5 0 dc 55n
 i6 s6 0 dc 66n
 .control
-tran 10n 45u 0 100n
+tran 100n 1005u 0 1u
 source $ROOT/benches/powerdown_measure.ctl
 .endc
 .end
