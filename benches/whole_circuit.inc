@@ -9,9 +9,7 @@
 vsup       vdd_ramp 0    pwl(0 0 1u {vdd})
 vtrimdelta vdd      vdd_ramp dc 0
 
-* enable, through 1 kohm with a 1 ns edge
-* A plain source, because a B source of v(vdd) times a shape stalled the
-* whole-circuit transient with "timestep too small" at node en.
+* enable, through 1 kohm with a 1 ns edge, at the corner's supply
 ven_drive en_drive 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
 ren       en_drive en 1k
 

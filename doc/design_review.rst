@@ -26,14 +26,17 @@ carries and the run that covers it.
      - high
      - No switch is gated by a flying plate. Two gate boosters drive the
        switches, and the windows S1 and S2 lie inside P1 and P2.
-     - core bench ``q_gap_pc`` at every corner (review_cases
+     - core bench row gap_charge at every corner (review_cases
        configuration), rows ripple, efficiency and noload_current
    * - R2
      - At slow_cold the charge switches, gated by the opposite plate,
        recharge a plate only to VOUT less a threshold, so READY comes late.
      - medium to high
      - The NMOS booster drives the charge switches fully from the first
-       window. Its nodes rest at VDD in power-down.
+       window. Its nodes rest at VDD in power-down. In the core bench a
+       booster without precharge recovered in about eight cycles rather
+       than stalling, with READY's level reached in 0.63 us instead of
+       0.29 us at slow_cold.
      - row ready_time at every corner. The run with HV thresholds raised
        50 mV is not done yet (listed in signoff/pending).
    * - R3
@@ -95,8 +98,8 @@ design does about each.
      - Each booster node has a precharge device that conducts only while EN
        is low. Every whole-circuit bench ramps VDD from 0 with all
        capacitors discharged and raises EN 1 us after the ramp.
-     - pump bench at every corner, core bench start-up row (review_cases
-       configuration)
+     - pump bench at every corner, core bench rows cold_start_booster and
+       cold_start_output (review_cases configuration)
    * - S2
      - The output and ripple rows are bound on the extracted core, but the
        pump bench would measure the schematic.
@@ -120,5 +123,9 @@ design does about each.
        and on wake-up READY can assert falsely.
      - medium
      - The detector's cut-off switches sit between each tap and the
-       resistors above it, so the taps rest at VSS.
-     - ready_wake bench (review_cases configuration)
+       resistors above it, so the taps rest at VSS. The switches alone still
+       let READY pulse after a wake at 1.5 VDD, because the upper chain
+       dumps its charge into the VOUT tap, so an RC timer that tracks the
+       divider holds READY low for 0.23 to 0.50 us after EN.
+     - ready_wake bench, rows wake_false_ready, wake_tap_voltage and
+       wake_divider_current (review_cases configuration)
