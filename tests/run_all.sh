@@ -8,7 +8,6 @@ cd "$(dirname "$0")/.."
 status=0
 
 # measurement code tests
-# A listed miss (tests/known_misses) is printed and does not fail the run.
 python3 -m unittest discover -s tests -p 'test_*.py' -v 2>&1 | tee build/unittest.log
 unit_status=${PIPESTATUS[0]}
 [ "$unit_status" -eq 0 ] || status=1
