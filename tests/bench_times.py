@@ -2,7 +2,8 @@
 # bench_times.py: wall time of each bench from its run folders
 # ------------------------------------------------------------------------------
 # A run's wall time is taken as the time from its deck being written to its log
-# being last written, so it includes ngspice's start-up.
+# being last written, so it includes ngspice's start-up. A deck bench leaves
+# run.log, a command bench command.log beside the deck that it wrote.
 import os
 import sys
 
@@ -18,13 +19,14 @@ def run_times(signoff_folder):
             continue
         for bench in sorted(os.listdir(spec)):
             for folder, _, files in os.walk(os.path.join(spec, bench)):
-                if "run.log" not in files:
+                logs = [name for name in ("run.log", "command.log") if name in files]
+                if not logs:
                     continue
                 deck = [name for name in files if name.endswith(".sp")]
                 if not deck:
                     raise ValueError(f"run folder without a deck: {folder}")
                 start = min(os.path.getmtime(os.path.join(folder, name)) for name in deck)
-                stop = os.path.getmtime(os.path.join(folder, "run.log"))
+                stop = max(os.path.getmtime(os.path.join(folder, name)) for name in logs)
                 times.setdefault((configuration, bench), []).append(max(stop - start, 0.0))
     if not times:
         raise ValueError(f"no runs under {signoff_folder}")

@@ -24,7 +24,7 @@ for config in signoff/*.toml; do
 done
 
 # bench wall times
-python3 tests/bench_times.py build/signoff
+python3 tests/bench_times.py build/signoff || status=1
 
 # open items
 echo "=== signoff/pending"

@@ -8,10 +8,10 @@ import unittest
 from bench_times import run_times
 
 
-def make_run(root, bench, corner, start, stop):
+def make_run(root, bench, corner, start, stop, deck="run.sp", log="run.log"):
     folder = os.path.join(root, "fringepump", "spec", bench, corner)
     os.makedirs(folder)
-    for name, stamp in (("run.sp", start), ("run.log", stop)):
+    for name, stamp in ((deck, start), (log, stop)):
         path = os.path.join(folder, name)
         open(path, "w").close()
         os.utime(path, (stamp, stamp))
@@ -27,6 +27,11 @@ class BenchTimes(unittest.TestCase):
             times = run_times(root)
         self.assertEqual(sorted(times[("fringepump", "pump")]), [60.0, 180.0])
         self.assertEqual(times[("fringepump", "ready")], [8.0])
+
+    def test_command_bench(self):
+        with tempfile.TemporaryDirectory() as root:
+            make_run(root, "trim", "typical_sample_1", 500.0, 590.0, "trim.sp", "command.log")
+            self.assertEqual(run_times(root)[("fringepump", "trim")], [90.0])
 
     def test_longest_in_either_order(self):
         for first, second in ((30.0, 90.0), (90.0, 30.0)):
