@@ -25,9 +25,8 @@ DECK = """* trim bench: oscillator, divider and phase generator
 vsup       vdd_set 0       dc {{vdd}}
 vtrimdelta vdd     vdd_set dc 0
 
-* enable through 1 kohm with a 1 ns edge, at the supply's level
-ven_shape en_shape 0 pwl(0 0 10n 0 11n 1)
-ben       en_drive 0 v = v(vdd) * v(en_shape)
+* enable through 1 kohm with a 1 ns edge, at the corner's supply
+ven_drive en_drive 0 pwl(0 0 10n 0 11n {{vdd}})
 ren       en_drive en 1k
 
 * reference current, off until enable, 10 Mohm and 0.1 pF beside it
