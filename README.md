@@ -27,24 +27,26 @@ The leaf cells are xschem schematics in xschem/, one cell a file, and the top le
 
 ## 2. Results
 
-Every figure below comes from the schematics in ngspice, with the core not yet drawn, in the CI run of `signoff run signoff/fringepump.toml` and `signoff run signoff/review_cases.toml` at the commit that carries this table. The same figures come from `signoff sim signoff/fringepump.toml BENCH --corner CORNER`, which runs the same decks with the same seeds. No figure comes from an extracted layout or from the model yet.
+Every figure below comes from the schematics in ngspice, with the core not yet drawn, in one run of .ci/run on a fresh clone (`signoff run signoff/fringepump.toml` and `signoff run signoff/review_cases.toml`). The same figures come from `signoff sim signoff/fringepump.toml BENCH --corner CORNER`, which runs the same decks with the same seeds. No figure comes from an extracted layout or from the model yet.
 
 The binding rows of the specification are given first, at each corner where the locked limits hold them.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | function_typical, function (VOUT, full load) | at least 1.95 V | 2.309 V | 2.047 V | 2.559 V | pump |
-| output_min (VOUT at 1.08 V, full load) | at least 1.95 V | TYP108 V | 2.047 V | 2.072 V | pump |
+| output_min (VOUT at 1.08 V, full load) | at least 1.95 V | 2.062 V | 2.047 V | 2.072 V | pump |
 | ripple (peak to peak, full load) | at most 80 mV | 19.6 mV | 19.5 mV | 18.7 mV | pump |
 | ready_time (EN to READY from ground) | at most 2 us | 0.504 us | 0.657 us | 0.427 us | pump |
 | ready_accuracy (VOUT at READY against settled) | at most 10% | 0.30% | 0.18% | 1.89% | pump |
 | ready_threshold (trip over VDD, 10 samples, 1.08 and 1.32 V) | at least 1.75 | 1.780 lowest | 1.783 lowest | 1.771 lowest | ready |
-| frequency (after trim, 10 samples, 1.08 and 1.32 V, -40 and 85 C) | 8.5 to 11.5 MHz | FREQ_T | FREQ_S | FREQ_F | trim |
+| frequency (after trim, 10 samples, 1.08 and 1.32 V, -40 and 85 C) | 8.5 to 11.5 MHz | 9.595 to 10.338 MHz | 9.554 to 10.230 MHz | 9.489 to 10.369 MHz | trim |
 | efficiency (full load, 1.2 V, 27 C) | at least 70% | 79.6% | | | pump |
 | noload_current (1.2 V, 27 C) | at most 120 uA | 45.2 uA | | | noload |
 | powerdown_current (1.32 V, 85 C) | at most 500 nA | | | 232 nA | powerdown |
 
-The stretch rows are printed and gate nothing. Efficiency at typical is 79.6% against the 78% stretch, and READY comes within the 1 us stretch at every corner. The untrimmed switching frequency at code 16 spans UNTRIM over the same runs.
+The frequency figures come from `signoff sim signoff/fringepump.toml trim` over all 120 runs of the row (three runs of the command, by corner and supply), made after the trim bench's EN source was changed (doc/notes/oscillator-corner-run-op.md). In the CI run before that change, 2 of the 120 runs gave no value and the row failed.
+
+The stretch rows are printed and gate nothing. Efficiency at typical is 79.6% against the 78% stretch, and READY comes within the 1 us stretch at every corner. The untrimmed switching frequency at code 16 spans 9.140 to 10.605 MHz at typical, 9.109 to 10.521 MHz at slow_cold and 9.273 to 10.845 MHz at fast_hot over the same runs.
 
 The rows of the review cases (signoff/review_cases.toml) hold the fixes of doc/design_review.rst.
 
@@ -74,19 +76,19 @@ On a fresh machine two commands run the design:
 
 ## 4. Benches
 
-The benches are plain ngspice decks in benches/, except the trim search, which is a command bench. Each whole-circuit bench ramps VDD from 0 with every capacitor discharged, raises EN 1 us after the ramp, trims the oscillator first at 27 C and 1.2 V with the sequencer's search (benches/trim_search.ctl), and then runs at the corner. The table gives each bench with the CPU time of one run, measured on one thread, against the target of the plan.
+The benches are plain ngspice decks in benches/, except the trim search, which is a command bench. Each whole-circuit bench ramps VDD from 0 with every capacitor discharged, raises EN 1 us after the ramp, trims the oscillator first at 27 C and 1.2 V with the sequencer's search (benches/trim_search.ctl), and then runs at the corner. The table gives each bench with the wall time of its longest run in the run of .ci/run on a fresh clone, in which up to eight single-thread runs shared eight cores, against the CPU target of the plan.
 
-| Bench | Configuration | Holds | Runs in CI | CPU per run | Target |
+| Bench | Configuration | Holds | Runs in CI | Longest run | Target |
 |---|---|---|---|---|---|
-| pump | fringepump | whole circuit at full load, 8 us | 5 | about 16 min | 3 min |
-| noload | fringepump | whole circuit with no DC load, 8 us | 1 | about 16 min | 3 min |
-| powerdown | fringepump | whole circuit with EN low for 1 ms, with a copy of each leaf cell on its own ammeter | 1 | 12 s | 2 min |
-| ready | fringepump | ready_detector on a slow VOUT ramp | 60 | 1.4 to 2.2 s | 10 s |
-| trim | fringepump | oscillator, divider and phase_generator | 120 | TRIM_CPU | 30 s |
-| core | review_cases | pump_core alone at full load from a cold supply | 3 | 78 to 92 s | none |
-| ready_wake | review_cases | ready_detector through sleep and wake with VOUT charged | 3 | 3.1 to 4.5 s | none |
+| pump | fringepump | whole circuit at full load, 8 us | 6 | 1000 s | 3 min |
+| noload | fringepump | whole circuit with no DC load, 8 us | 1 | 817 s | 3 min |
+| powerdown | fringepump | whole circuit with EN low for 1 ms, with a copy of each leaf cell on its own ammeter | 1 | 8 s | 2 min |
+| ready | fringepump | ready_detector on a slow VOUT ramp | 60 | 2.4 s | 10 s |
+| trim | fringepump | oscillator, divider and phase_generator | 120 | 95 s | 30 s |
+| core | review_cases | pump_core alone at full load from a cold supply | 3 | 71 s | none |
+| ready_wake | review_cases | ready_detector through sleep and wake with VOUT charged | 3 | 3.9 s | none |
 
-The whole-circuit runs are five times their target because every transient is held to steps of 0.2 ns (doc/notes/benches-whole-circuit-timestep.md). CI prints the wall time of every run from the run folders (tests/bench_times.py).
+The whole-circuit runs are five times their target because every transient is held to steps of 0.2 ns (doc/notes/benches-whole-circuit-timestep.md), and the trim runs three times theirs for the same kind of reason. The configuration fringepump took 2526 s of wall time and review_cases 72 s. CI prints the wall time of every run from the run folders (tests/bench_times.py).
 
 ## 5. Open items
 
