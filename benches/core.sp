@@ -60,7 +60,9 @@ xs22p s2_c s2_b vdd_logic vdd_logic sg13_lv_pmos w=2u   l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Core and load
 * ------------------------------------------------------------------------------
-x1 vdd_core 0 en_c p1_c p2_c s1_c s2_c vout_core pump_core
+x1 vdd_core 0 en_c p1_c p2_c s1_c s2_c vout_core pwell1 pwell2 nwell1 nwell2 pump_core
+xwells vdd_core 0 pwell1 pwell2 nwell1 nwell2 pump_wells
+.include ../spice/pump_wells.spice
 vsense vout_core vout 0
 
 * reservoir, twelve 7.5 pF units

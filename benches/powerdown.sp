@@ -24,7 +24,9 @@ xshare_osc    vdd_osc 0 en share_ibias share_trim0 share_trim1 share_trim2 share
 + share_trim4 share_clk share_iready oscillator
 xshare_div    vdd_div 0 en share_clk share_q share_qb divider
 xshare_phase  vdd_phase 0 en share_q share_qb share_p1 share_p2 share_s1 share_s2 phase_generator
-xshare_core   vdd_core 0 en share_p1 share_p2 share_s1 share_s2 share_vout pump_core
+xshare_core   vdd_core 0 en share_p1 share_p2 share_s1 share_s2 share_vout share_pwell1
++ share_pwell2 share_nwell1 share_nwell2 pump_core
+xshare_wells  vdd_core 0 share_pwell1 share_pwell2 share_nwell1 share_nwell2 pump_wells
 xshare_ready  vdd_ready 0 en share_vout share_iready share_ready ready_detector
 xshare_res    share_vout 0 cap_cmim w=74u l=74u
 
@@ -33,7 +35,8 @@ xshare_res    share_vout 0 cap_cmim w=74u l=74u
 alter vcode4 dc = $&vdd_corner
 save v(vout) i(vtrimdelta) i(vshare_select) i(vshare_osc) i(vshare_div) i(vshare_phase)
 + i(vshare_core) i(vshare_ready)
-tran 10n 1005u 0 1u
+tran 10n 1005u 0 1u uic
+rusage time
 
 source $ROOT/benches/powerdown_measure.ctl
 .endc

@@ -2,12 +2,13 @@
 * ------------------------------------------------------------------------------
 * pump_measure.ctl: pump figures of a whole-circuit run
 * ------------------------------------------------------------------------------
-* Every measure starts from -1, because a failed meas keeps its old value, and a
+* The settled figures come from the last microsecond of the transient. Every
+* measure starts from -1, because a failed meas keeps its old value, and a
 * figure is printed only when all the measures it rests on were found.
 .control
 let half = vdd_corner / 2
-let window_start = 7u
-let window_stop = 8u
+let window_stop = time[length(time) - 1]
+let window_start = window_stop - 1e-6
 
 * events
 let t_en = -1

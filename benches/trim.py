@@ -13,9 +13,11 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-# Each transient starts from EN low, so every step sees the oscillator's own
-# start. The window opens after three oscillator periods, when the period has
-# settled within 0.1%, and holds at least one whole period down to 7 MHz.
+# The search and the corner run are one transient each. The first window opens
+# 140 ns after EN, when the period has settled within 0.1%, and each later code
+# is set with the oscillator running and read after trim_settle. Each window
+# closes on the second rising edge of the probe. The search reads one period of
+# CLK, and the corner run one period of Q, from which the figures come.
 DECK = """* trim bench: oscillator, divider and phase generator
 .include {header}
 .include {netlist}
@@ -64,61 +66,78 @@ xwqb   qb  0 cparasitic c=5f
 .control
 set wr_singlescale
 set wr_vecnames
-set trim_probe = "v(q)"
+set trim_scripts = "{root}/benches"
+set trim_probe = "v(clk)"
+set trim_ratio = 2
 set trim_tran = "{tran}"
 set trim_retry_tran = "{retry}"
 set trim_from = {start}
-set trim_to = {stop}
 source {root}/benches/trim_search.ctl
 echo "corner_vdd = $&vdd_corner"
 echo "search_code = $&trim_code"
 echo "search_fsw_mhz = $&trim_fsw_mhz"
 
 * trimmed and middle codes at the corner, rerun as in the search
-let corner_code = trim_code
-let corner_pass = 0
-while corner_pass < 2
-  source trim_step.ctl
-  set corner_plot = $curplot
-  let corner_end = time[length(time) - 1]
-  setplot const
-  let corner_end = {{$corner_plot}}.corner_end
-  if corner_end < trim_stop
-    destroy $corner_plot
-    source trim_retry.ctl
-    set corner_plot = $curplot
-    let corner_end = time[length(time) - 1]
-    setplot const
-    let corner_end = {{$corner_plot}}.corner_end
-    if corner_end < trim_stop
-      echo "Error: corner run at code $&corner_code stopped short twice"
+set trim_probe = "v(q)"
+let trim_half = vdd_corner / 2
+let trim_attempt = 1
+while trim_attempt le 2
+  let trim_running = 0
+  let trim_reached = 1
+  let trim_open = $trim_from
+  let corner_pass = 0
+  while corner_pass lt 2
+    * code
+    let corner_code = trim_code
+    if corner_pass eq 1
+      let corner_code = 16
+      let trim_open = trim_now + trim_settle
+    end
+    let trim_set_code = corner_code
+    let trim_set_level = vdd_corner
+    source {root}/benches/trim_code.ctl
+
+    * window of one whole period
+    source {root}/benches/trim_window.ctl
+    if trim_reached eq 0
+      break
+    end
+    if trim_edges lt 2
+      echo "Error: corner run at code $&corner_code found no whole period of v(q)"
       quit 1
     end
+    if corner_pass eq 0
+      echo "trimmed_from = $&trim_open"
+      echo "trimmed_to = $&trim_until"
+    else
+      echo "untrimmed_from = $&trim_open"
+      echo "untrimmed_to = $&trim_until"
+    end
+    let corner_pass = corner_pass + 1
   end
-  setplot $corner_plot
-  if corner_pass = 0
-    wrdata trimmed.txt v(q)
+  if trim_reached eq 1
+    break
+  end
+  destroy $trim_plot
+  if trim_attempt eq 1
+    echo "corner run stopped at $&trim_now s, run again"
   else
-    wrdata untrimmed.txt v(q)
+    echo "Error: corner run stopped at $&trim_now s twice"
+    quit 1
   end
-  setplot const
-  destroy $corner_plot
-  let corner_pass = corner_pass + 1
-  let corner_code = 16
-  alter vcode4 dc = vdd_corner
-  alter vcode3 dc = 0
-  alter vcode2 dc = 0
-  alter vcode1 dc = 0
-  alter vcode0 dc = 0
+  let trim_attempt = trim_attempt + 1
 end
+delete all
+setplot $trim_plot
+wrdata corner.txt v(q)
+rusage time
 .endc
 .end
 """
 
-TRAN = "tran 0.5n 420n"
-RETRY = "tran 0.1n 420n 0 0.1n"
-START = 140e-9
-STOP = 420e-9
+TRAN = "tran 0.2n 3u 0 0.2n"
+RETRY = "tran 0.1n 3u 0 0.1n"
+START = 150e-9
 
 
 # ------------------------------------------------------------------------------
@@ -182,7 +201,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"],
                        netlist=os.environ["SIGNOFF_NETLIST"], root=root,
-                       tran=TRAN, retry=RETRY, start=START, stop=STOP)
+                       tran=TRAN, retry=RETRY, start=START)
     path = os.path.join(folder, "trim.sp")
     with open(path, "w") as handle:
         handle.write(deck)
@@ -195,14 +214,16 @@ def main():
         sys.exit(f"trim: ngspice failed, see {folder}/trim.log")
 
     figures = figures_of(result.stdout)
-    for name in ("corner_vdd", "search_code", "search_fsw_mhz"):
+    for name in ("corner_vdd", "search_code", "search_fsw_mhz", "trimmed_from",
+                 "trimmed_to", "untrimmed_from", "untrimmed_to"):
         if name not in figures:
-            sys.exit(f"trim: the search left no {name}")
+            sys.exit(f"trim: the run left no {name}")
     half = figures["corner_vdd"] / 2
-    trimmed = frequency_mhz(*read_waveform(os.path.join(folder, "trimmed.txt")),
-                            half, START, STOP)
-    untrimmed = frequency_mhz(*read_waveform(os.path.join(folder, "untrimmed.txt")),
-                              half, START, STOP)
+    times, values = read_waveform(os.path.join(folder, "corner.txt"))
+    trimmed = frequency_mhz(times, values, half, figures["trimmed_from"],
+                            figures["trimmed_to"])
+    untrimmed = frequency_mhz(times, values, half, figures["untrimmed_from"],
+                              figures["untrimmed_to"])
 
     print(f"trim_code = {figures['search_code']:.0f}")
     print(f"fsw_mhz = {trimmed:.4f}")

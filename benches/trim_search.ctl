@@ -2,11 +2,15 @@
 * ------------------------------------------------------------------------------
 * trim_search.ctl: five-bit oscillator trim at 27 C and 1.2 V
 * ------------------------------------------------------------------------------
-* The deck declares .csparam vdd_corner = {vdd} and sets trim_probe, trim_tran,
-* trim_from and trim_to, and may set trim_retry_tran. The probe is the divider
-* output, so 10 MHz at the probe is 20 MHz at the oscillator. The search leaves
-* trim_code and trim_fsw_mhz in the constant plot, and trim_step.ctl and
-* trim_retry.ctl, which run a step and its rerun, in the run folder.
+* The deck declares .csparam vdd_corner = {vdd} and sets trim_scripts (this
+* folder), trim_probe, trim_tran and trim_from, and may set trim_ratio,
+* trim_retry_tran, trim_settle, trim_span and trim_poll. trim_ratio is the
+* probe's frequency over the switching frequency: 1 for the divider output and
+* 2 for the oscillator output. One transient holds the whole search. Its first
+* window opens at trim_from, and each later code is set with the oscillator
+* running and read once trim_settle has passed. The search leaves trim_code and
+* trim_fsw_mhz in the constant plot, and trim_step.ctl and trim_retry.ctl in the
+* run folder for trim_segment.ctl, which trim_window.ctl calls.
 .control
 * Sourcing a file loads it as an empty circuit of its own, which would take
 * every later analysis. Dropping it returns to the deck's circuit.
@@ -23,18 +27,34 @@ let trim_corner_vdd = vdd_corner
 let trim_search_vdd = 1.2
 let trim_half = trim_search_vdd / 2
 let trim_target_mhz = 10
-let trim_stop = $trim_to
+let trim_ratio = 1
+if $?trim_ratio
+  let trim_ratio = $trim_ratio
+end
+
+* windows
+let trim_settle = 60n
+let trim_span = 600n
+let trim_poll = 10n
+if $?trim_settle
+  let trim_settle = $trim_settle
+end
+if $?trim_span
+  let trim_span = $trim_span
+end
+if $?trim_poll
+  let trim_poll = $trim_poll
+end
 
 * search conditions
 option temp=27
 alter vtrimdelta dc = trim_search_vdd - trim_corner_vdd
-save $trim_probe
 
-* step decks
+* transient files
 * A command cannot start with a variable, so the tran lines go through files.
 * The kit's MOS models now and then end a transient with "timestep too small".
-* A step that stops short of its window is run again with trim_retry_tran,
-* which should take a shorter maximum step, or else with the trapezoidal rule.
+* A search whose transient stops short is run again with trim_retry_tran, which
+* should take a shorter maximum step, or else with the trapezoidal rule.
 echo "* trim step" > trim_step.ctl
 echo ".control" >> trim_step.ctl
 echo "remcirc" >> trim_step.ctl
@@ -52,105 +72,96 @@ else
 end
 echo ".endc" >> trim_retry.ctl
 
-* state
-* Every measured frequency is kept by code. The search has always measured the
-* code above the chosen one, and the chosen code itself unless no bit was kept,
-* so the sequencer's last count is read from the table where it can be.
-let trim_known_mhz = vector(32) * 0 - 1
-let trim_code = 0
-let trim_weight = 16
-let trim_steps = 0
+let trim_attempt = 1
+while trim_attempt le 2
+  * state
+  * Every measured frequency is kept by code. The search has always measured
+  * the code above the chosen one, and the chosen code itself unless no bit was
+  * kept, so the sequencer's last count is read from the table where it can be.
+  let trim_known_mhz = vector(32) * 0 - 1
+  let trim_code = 0
+  let trim_weight = 16
+  let trim_steps = 0
+  let trim_running = 0
+  let trim_reached = 1
+  let trim_open = $trim_from
 
-while 1
-  * code of this step
-  let trim_above = trim_code + 1
-  if trim_above > 31
-    let trim_above = 31
-  end
-  if trim_weight >= 1
-    let trim_trial = trim_code + trim_weight
-  else
-    if trim_known_mhz[trim_code] < 0
-      let trim_trial = trim_code
+  while 1
+    * code of this step
+    let trim_above = trim_code + 1
+    if trim_above gt 31
+      let trim_above = 31
+    end
+    if trim_weight ge 1
+      let trim_trial = trim_code + trim_weight
     else
-      if trim_known_mhz[trim_above] < 0
-        let trim_trial = trim_above
+      if trim_known_mhz[trim_code] lt 0
+        let trim_trial = trim_code
       else
-        break
+        if trim_known_mhz[trim_above] lt 0
+          let trim_trial = trim_above
+        else
+          break
+        end
       end
     end
-  end
-  let trim_steps = trim_steps + 1
+    let trim_steps = trim_steps + 1
 
-  * code sources
-  let trim_level = trim_search_vdd
-  let trim_bit = floor(trim_trial / 16)
-  alter vcode4 dc = trim_bit * trim_level
-  let trim_bit = floor(trim_trial / 8) - 2 * floor(trim_trial / 16)
-  alter vcode3 dc = trim_bit * trim_level
-  let trim_bit = floor(trim_trial / 4) - 2 * floor(trim_trial / 8)
-  alter vcode2 dc = trim_bit * trim_level
-  let trim_bit = floor(trim_trial / 2) - 2 * floor(trim_trial / 4)
-  alter vcode1 dc = trim_bit * trim_level
-  let trim_bit = trim_trial - 2 * floor(trim_trial / 2)
-  alter vcode0 dc = trim_bit * trim_level
+    * code sources
+    let trim_set_code = trim_trial
+    let trim_set_level = trim_search_vdd
+    source $trim_scripts/trim_code.ctl
+    if trim_running gt 0
+      let trim_open = trim_now + trim_settle
+    end
 
-  * transient, and its rerun if it stops short
-  source trim_step.ctl
-  set trim_plot = $curplot
-  let trim_end = time[length(time) - 1]
-  setplot const
-  let trim_end = {$trim_plot}.trim_end
-  if trim_end < trim_stop
-    echo "trim step $&trim_steps stopped at $&trim_end s, run again"
-    destroy $trim_plot
-    source trim_retry.ctl
-    set trim_plot = $curplot
-    let trim_end = time[length(time) - 1]
-    setplot const
-    let trim_end = {$trim_plot}.trim_end
-    if trim_end < trim_stop
-      echo "Error: trim search step $&trim_steps at code $&trim_trial stopped at $&trim_end s twice"
+    * run on until the window holds one whole period
+    source $trim_scripts/trim_window.ctl
+    if trim_reached eq 0
+      break
+    end
+    if trim_edges lt 2
+      echo "Error: trim search step $&trim_steps at code $&trim_trial found no whole period of $trim_probe"
       quit 1
     end
+    let trim_step_mhz = 1 / (trim_second - trim_first) / trim_ratio / 1e6
+    echo "trim step $&trim_steps: code $&trim_trial, $&trim_step_mhz MHz"
+
+    * decision
+    * A bit is cleared when the oscillator runs above 20 MHz, as the
+    * sequencer's count over 16 reference cycles exceeds 320.
+    let trim_known_mhz[trim_trial] = trim_step_mhz
+    if trim_weight ge 1
+      if trim_step_mhz le trim_target_mhz
+        let trim_code = trim_trial
+      end
+      let trim_weight = floor(trim_weight / 2)
+    end
   end
 
-  * one period between the first two rising edges in the window
-  * A third edge is not asked for, because a failed meas counts as an error.
-  setplot $trim_plot
-  let trim_first = -1
-  let trim_second = -1
-  meas tran trim_first when $trim_probe=$&trim_half rise=1 from=$trim_from to=$trim_to
-  meas tran trim_second when $trim_probe=$&trim_half rise=2 from=$trim_from to=$trim_to
-  setplot const
-  let trim_first = {$trim_plot}.trim_first
-  let trim_second = {$trim_plot}.trim_second
-  if trim_first < 0 | trim_second < 0
-    echo "Error: trim search step $&trim_steps at code $&trim_trial found no whole period of $trim_probe"
+  * rerun of a transient that stopped short
+  if trim_running gt 0
+    destroy $trim_plot
+  end
+  if trim_reached eq 1
+    break
+  end
+  if trim_attempt eq 1
+    echo "trim search stopped at $&trim_now s, run again"
+  else
+    echo "Error: trim search step $&trim_steps at code $&trim_trial stopped at $&trim_now s twice"
     quit 1
   end
-  let trim_step_mhz = 1 / (trim_second - trim_first) / 1e6
-  destroy $trim_plot
-  echo "trim step $&trim_steps: code $&trim_trial, $&trim_step_mhz MHz"
-
-  * decision
-  * A bit is cleared when the oscillator runs above 20 MHz, as the sequencer's
-  * count over 16 reference cycles exceeds 320.
-  let trim_known_mhz[trim_trial] = trim_step_mhz
-  if trim_weight >= 1
-    if trim_step_mhz <= trim_target_mhz
-      let trim_code = trim_trial
-    end
-    let trim_weight = floor(trim_weight / 2)
-  end
+  let trim_attempt = trim_attempt + 1
 end
+delete all
 
 * nearer of the code and the code above it
 let trim_fsw_mhz = trim_known_mhz[trim_code]
-if trim_code < 31
+if trim_code lt 31
   let trim_above = trim_code + 1
   let trim_above_mhz = trim_known_mhz[trim_above]
-  if abs(trim_above_mhz - trim_target_mhz) < abs(trim_fsw_mhz - trim_target_mhz)
+  if abs(trim_above_mhz - trim_target_mhz) lt abs(trim_fsw_mhz - trim_target_mhz)
     let trim_code = trim_code + 1
     let trim_fsw_mhz = trim_above_mhz
   end
@@ -159,16 +170,8 @@ end
 * corner conditions
 option temp=$trim_corner_temp
 alter vtrimdelta dc = 0
-let trim_level = trim_corner_vdd
-let trim_bit = floor(trim_code / 16)
-alter vcode4 dc = trim_bit * trim_level
-let trim_bit = floor(trim_code / 8) - 2 * floor(trim_code / 16)
-alter vcode3 dc = trim_bit * trim_level
-let trim_bit = floor(trim_code / 4) - 2 * floor(trim_code / 8)
-alter vcode2 dc = trim_bit * trim_level
-let trim_bit = floor(trim_code / 2) - 2 * floor(trim_code / 4)
-alter vcode1 dc = trim_bit * trim_level
-let trim_bit = trim_code - 2 * floor(trim_code / 2)
-alter vcode0 dc = trim_bit * trim_level
+let trim_set_code = trim_code
+let trim_set_level = trim_corner_vdd
+source $trim_scripts/trim_code.ctl
 echo "trim search: code $&trim_code, $&trim_fsw_mhz MHz at 27 C and 1.2 V"
 .endc

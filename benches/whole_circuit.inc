@@ -1,9 +1,11 @@
 * ------------------------------------------------------------------------------
 * whole_circuit.inc: supplies, stimulus and macro of the whole-circuit benches
 * ------------------------------------------------------------------------------
-* VDD ramps from 0 with EN low and every capacitor discharged. EN and the
-* reference rise at t_enable, which each deck sets. vtrimdelta lets the trim
-* search run the part at 1.2 V whatever the corner's supply.
+* Every transient starts with uic, so each node starts at 0 V and no operating
+* point is solved. VDD ramps from 0 over 1 us with EN low, and EN and the
+* reference rise at t_enable, which each deck sets. whole_circuit_stimulus.ctl
+* moves both earlier for the trim search. vtrimdelta lets the trim search run
+* the part at 1.2 V whatever the corner's supply.
 
 * supply
 vsup       vdd_ramp 0    pwl(0 0 1u {vdd})

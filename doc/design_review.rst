@@ -129,3 +129,106 @@ design does about each.
        divider holds READY low for 0.23 to 0.50 us after EN.
      - ready_wake bench, rows wake_false_ready, wake_tap_voltage and
        wake_divider_current (review_cases configuration)
+
+3. Review of the first working circuit
+======================================
+
+The netlists, benches and run logs of the first working circuit were read, and
+a few held-out whole-circuit cases were run on the schematics. Four faults were
+shown, each with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - CI took 37.5 minutes on 8 cores. Each whole-circuit run simulated
+       about 25 us at a 0.2 ns step cap, 16.8 us of it in six trim steps
+       that each restarted from a cold supply ramp.
+     - high
+     - The trim search is one transient with the supply up, each code read
+       within one window while the oscillator runs. The main run ends 4 us
+       after EN. The stall behind the step cap was reproduced in one small
+       deck and bisected to the oscillator's PSP devices, and the cap stays
+       because it costs about 11% (doc/notes/benches-timestep-stall.md).
+     - CI's wall-time table, and the CPU column of README.md
+   * - L2
+     - At fast_hot with the load stepped to 510 uA, VOUT settles at
+       1.729 VDD and READY stays high, because the falling trip sat near
+       1.69 VDD.
+     - high
+     - Two rhigh segments below the VDD/4 tap, selected by READY, place
+       the rising trip near 1.82 VDD and the falling trip near 1.80 VDD.
+       The regenerative load of the comparator was removed.
+     - ready bench row ready_falling_threshold at every corner, both
+       supplies and 10 samples (review_cases configuration)
+   * - L3
+     - The static rising trip was 1.760 VDD at fast_hot with a sigma near
+       0.011, and the bench's ramp added about 0.012 VDD of delay.
+     - medium
+     - Both trips now lie above 1.787 VDD in every sample. The ready bench
+       crosses each trip at 0.001 VDD/us, and halving that rate moves
+       either trip by at most 0.42 mV. The cut-off switches take at most
+       0.27% of either divider.
+     - row ready_threshold (locked) and row ready_falling_threshold
+   * - L4
+     - The pump bench's operating point at t = 0 converged only by
+       ngspice's transient fallback.
+     - low
+     - Every whole-circuit transient starts with every node at 0 V
+       (``uic``), the supply ramping from 0.
+     - pump, noload and powerdown benches in CI
+
+4. Review of the next two work orders
+=====================================
+
+The work orders for the drawn core and for the model, sequencer and datasheet
+were read against the specification, the plan and the first working circuit.
+The three findings on the drawn core are kept here. W3 and W4 belong to the
+model and the sequencer, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Two kit isolbox instances in pump_core's schematic have no
+       counterpart in what Magic extracts, so LVS cannot match and no
+       extracted netlist exists for the output rows.
+     - high
+     - A drawn test of one HV NMOS in an isolated p-well showed that Magic
+       extracts only the MOS, with the p-well as its body. pump_core's
+       schematic now holds exactly that and brings its four wells out as
+       ports, and the junction cell pump_wells (isolbox and n-well
+       junctions sized from the drawn wells) stands beside it in every deck
+       (doc/notes/pump_core-isolbox-lvs.md).
+     - lvs of signoff/pump_core.toml, and the core and pump benches on the
+       extracted netlist with pump_wells
+   * - W2
+     - Once pump_core is simulated from its layout, a fault planted in its
+       schematic moves no figure, and seven of nine flying units still pass.
+     - medium
+     - The circuit fault goes into ready_detector, which stays schematic: a
+       decimal slip in the length of the offset segment RA lowers the
+       rising trip to about 1.77 VDD.
+     - fault ready_offset_length in signoff/fringepump.toml, caught by row
+       ready_threshold
+   * - W5
+     - review_cases would still simulate pump_core's schematic, which has
+       lost its wire loads, and a forward-bias run on a capacitance-only
+       extraction would lack the n-well junctions.
+     - medium
+     - signoff/review_cases.toml takes pump_core's layout, and pump_wells
+       holds the well junctions in every simulation of the core.
+     - review_cases in CI; the forward-bias figures in
+       doc/notes/pump_core-well-forward-bias.md

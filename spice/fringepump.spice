@@ -16,7 +16,8 @@ xdiv   VDD VSS EN CLK Q QB divider
 xphase VDD VSS EN Q QB P1 P2 S1 S2 phase_generator
 
 * doubler and detector
-xcore  VDD VSS EN P1 P2 S1 S2 VOUT pump_core
+xcore  VDD VSS EN P1 P2 S1 S2 VOUT PWELL1 PWELL2 NWELL1 NWELL2 pump_core
+xwells VDD VSS PWELL1 PWELL2 NWELL1 NWELL2 pump_wells
 xready VDD VSS EN VOUT IREADY READY ready_detector
 
 * reservoir, 11 units of 74 x 74 um for 90 pF
@@ -44,3 +45,5 @@ xws2     S2     VSS cparasitic c=10f
 xwiready IREADY VSS cparasitic c=5f
 xwvout   VOUT   VSS cparasitic c=50f
 .ends fringepump
+
+.include pump_wells.spice

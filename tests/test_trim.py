@@ -76,16 +76,17 @@ class Figures(unittest.TestCase):
 # Search script against a behavioural oscillator
 # ------------------------------------------------------------------------------
 
-FULL_STEP = "tran 0.1n 1.2u"
+FULL_STEP = "tran 0.1n 4u"
 SHORT_STEP = "tran 0.1n 0.5u"
 
 
-def run_model(base, slope, temp=27, vdd=1.2, tc=0.0, swing=1.0, tran=FULL_STEP, retry=None):
+def run_model(base, slope, temp=27, vdd=1.2, tc=0.0, swing=1.0, tran=FULL_STEP, retry=None,
+              probe="v(q)", ratio=1):
     with open(case("trim_search_model.sp")) as handle:
         text = handle.read()
     retry_line = f'set trim_retry_tran = "{retry}"' if retry else "* no rerun line"
     text = text.format(base=base, slope=slope, temp=temp, vdd=vdd, tc=tc, swing=swing,
-                       tran=tran, retry=retry_line)
+                       tran=tran, retry=retry_line, probe=probe, ratio=ratio)
     text = text.replace("$ROOT", ROOT)
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "model.sp")
@@ -121,6 +122,13 @@ class Search(unittest.TestCase):
         self.assertEqual(figures["model_code"], 15)
         self.assertAlmostEqual(figures["model_fsw_mhz"], 9.93, delta=0.01)
         self.assertAlmostEqual(figures["model_corner_mhz"], 9.93 * 1.29 * 0.9, delta=0.02)
+
+    def test_oscillator_probe(self):
+        # CLK runs at twice the switching frequency
+        figures, status, log = run_model(6.93, 0.2, probe="v(clk)", ratio=2)
+        self.assertEqual(status, 0, log)
+        self.assertEqual(figures["model_code"], 15)
+        self.assertAlmostEqual(figures["model_fsw_mhz"], 9.93, delta=0.01)
 
     def test_no_bit_kept(self):
         # every code runs above 10 MHz, so code 0 itself must be measured

@@ -17,6 +17,10 @@ C {devices/ipin.sym} -1700 -1280 0 0 {name=p5 lab=P2}
 C {devices/ipin.sym} -1700 -1250 0 0 {name=p6 lab=S1}
 C {devices/ipin.sym} -1700 -1220 0 0 {name=p7 lab=S2}
 C {devices/opin.sym} -1700 -1190 0 0 {name=p8 lab=VOUT}
+C {devices/iopin.sym} -1700 -1160 0 0 {name=p9 lab=PWELL1}
+C {devices/iopin.sym} -1700 -1130 0 0 {name=p10 lab=PWELL2}
+C {devices/iopin.sym} -1700 -1100 0 0 {name=p11 lab=NWELL1}
+C {devices/iopin.sym} -1700 -1070 0 0 {name=p12 lab=NWELL2}
 
 T {enable and driver rail} -1460 -1480 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -1380 0 0 {name=Menable_p
@@ -60,14 +64,10 @@ C {devices/lab_pin.sym} -1130 -1380 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {header, 800u for 36 ohm at slow_cold,
 with a static gate that costs only
 area and leakage} -1210 -1330 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} -1000 -1380 0 0 {name=Cwire_rail model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} -1000 -1410 0 0 {name=l13 sig_type=std_logic lab=VRAIL}
 C {devices/lab_pin.sym} -1000 -1350 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {rail to both drivers} -1010 -1440 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} -1000 -1280 0 0 {name=Cwire_enb model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} -1000 -1310 0 0 {name=l15 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} -1000 -1250 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {ENB to header and helpers} -1010 -1230 0 0 0.18 0.18 {}
 
 T {plate drivers} -1460 -1140 0 0 0.4 0.4 {}
 T {The predrivers sit on VDD, so the output stages hold the
@@ -125,7 +125,6 @@ C {devices/lab_pin.sym} -1130 -950 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {60u gives 44 ohm at slow_cold, and more
 width costs predriver current for no gain.
 20u gives 36 ohm in the charge path.} -1210 -900 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} -1000 -1000 0 0 {name=Cwire_bottom1 model=cparasitic C=354f spiceprefix=X}
 C {devices/lab_pin.sym} -1000 -1030 0 0 {name=l33 sig_type=std_logic lab=BOTTOM1}
 C {devices/lab_pin.sym} -1000 -970 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -800 0 0 {name=Mpre2_p
@@ -177,11 +176,8 @@ C {devices/lab_pin.sym} -1170 -700 0 0 {name=l48 sig_type=std_logic lab=P2B}
 C {devices/lab_pin.sym} -1130 -670 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1130 -700 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {same sizes as plate 1} -1210 -650 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} -1000 -750 0 0 {name=Cwire_bottom2 model=cparasitic C=354f spiceprefix=X}
 C {devices/lab_pin.sym} -1000 -780 0 0 {name=l51 sig_type=std_logic lab=BOTTOM2}
 C {devices/lab_pin.sym} -1000 -720 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {bottom plate to substrate,
-7 aF/um2 over 50625 um2} -1010 -690 0 0 0.18 0.18 {}
 
 T {flying capacitors} -880 -1140 0 0 0.4 0.4 {}
 T {nine 75 x 75 um units each (MIM.g), 76 pF per plate} -880 -1110 0 0 0.18 0.18 {}
@@ -239,13 +235,10 @@ C {devices/lab_pin.sym} -290 -720 0 0 {name=l86 sig_type=std_logic lab=BOTTOM2}
 C {sg13g2_pr/cap_cmim.sym} -210 -750 0 0 {name=Cfly2_9 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -210 -780 0 0 {name=l87 sig_type=std_logic lab=TOP2}
 C {devices/lab_pin.sym} -210 -720 0 0 {name=l88 sig_type=std_logic lab=BOTTOM2}
-C {sg13g2_pr/cap_cpara.sym} -130 -1000 0 0 {name=Cwire_top1 model=cparasitic C=60f spiceprefix=X}
 C {devices/lab_pin.sym} -130 -1030 0 0 {name=l89 sig_type=std_logic lab=TOP1}
 C {devices/lab_pin.sym} -130 -970 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -130 -750 0 0 {name=Cwire_top2 model=cparasitic C=60f spiceprefix=X}
 C {devices/lab_pin.sym} -130 -780 0 0 {name=l91 sig_type=std_logic lab=TOP2}
 C {devices/lab_pin.sym} -130 -720 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {top plate wiring} -140 -690 0 0 0.18 0.18 {}
 
 T {charge switches in isolated p-wells} -10 -1140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 50 -1000 0 0 {name=Mcharge1
@@ -289,17 +282,12 @@ C {devices/lab_pin.sym} 410 -1000 0 1 {name=l104 sig_type=std_logic lab=PWELL1}
 T {4u each, so the p-well follows
 the lower terminal within a
 plate edge} 180 -950 0 0 0.18 0.18 {}
-C {sg13g2_pr/isolbox.sym} 540 -1000 0 0 {name=Disol1
-model=isolbox
-l=16u
-w=16u
-spiceprefix=X
-}
 C {devices/lab_pin.sym} 540 -1060 0 1 {name=l105 sig_type=std_logic lab=PWELL1}
 C {devices/lab_pin.sym} 540 -1000 0 1 {name=l106 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 -940 0 1 {name=l107 sig_type=std_logic lab=VSS}
-T {16 x 16 um box around the
-switch and its two ties} 500 -920 0 0 0.18 0.18 {}
+T {isolated p-well, tied to the
+lower terminal; its box and
+junctions are in pump_wells} 500 -920 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 50 -750 0 0 {name=Mcharge2
 l=0.45u
 w=48u
@@ -336,12 +324,6 @@ C {devices/lab_pin.sym} 410 -780 0 1 {name=l116 sig_type=std_logic lab=PWELL2}
 C {devices/lab_pin.sym} 370 -750 0 0 {name=l117 sig_type=std_logic lab=TOP2}
 C {devices/lab_pin.sym} 410 -720 0 1 {name=l118 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 410 -750 0 1 {name=l119 sig_type=std_logic lab=PWELL2}
-C {sg13g2_pr/isolbox.sym} 540 -750 0 0 {name=Disol2
-model=isolbox
-l=16u
-w=16u
-spiceprefix=X
-}
 C {devices/lab_pin.sym} 540 -810 0 1 {name=l120 sig_type=std_logic lab=PWELL2}
 C {devices/lab_pin.sym} 540 -750 0 1 {name=l121 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 -690 0 1 {name=l122 sig_type=std_logic lab=VSS}
@@ -389,10 +371,8 @@ C {devices/lab_pin.sym} 1060 -1000 0 1 {name=l134 sig_type=std_logic lab=NWELL1}
 T {4u each, so the n-well follows
 the higher terminal within a
 plate edge} 830 -950 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1170 -1000 0 0 {name=Cwire_nwell1 model=cparasitic C=60f spiceprefix=X}
 C {devices/lab_pin.sym} 1170 -1030 0 0 {name=l135 sig_type=std_logic lab=NWELL1}
 C {devices/lab_pin.sym} 1170 -970 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {n-well to substrate} 1160 -950 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -750 0 0 {name=Mtransfer2
 l=0.4u
 w=160u
@@ -430,13 +410,10 @@ C {devices/lab_pin.sym} 1020 -750 0 0 {name=l146 sig_type=std_logic lab=TOP2}
 C {devices/lab_pin.sym} 1060 -720 0 1 {name=l147 sig_type=std_logic lab=NWELL2}
 C {devices/lab_pin.sym} 1060 -750 0 1 {name=l148 sig_type=std_logic lab=NWELL2}
 T {same sizes as plate 1} 830 -680 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1170 -750 0 0 {name=Cwire_nwell2 model=cparasitic C=60f spiceprefix=X}
 C {devices/lab_pin.sym} 1170 -780 0 0 {name=l149 sig_type=std_logic lab=NWELL2}
 C {devices/lab_pin.sym} 1170 -720 0 0 {name=l150 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1270 -870 0 0 {name=Cwire_out model=cparasitic C=100f spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -900 0 0 {name=l151 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1270 -840 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {output wiring} 1260 -820 0 0 0.18 0.18 {}
 
 T {VMAX = max(VDD, VOUT)} 1340 -1140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -1000 0 0 {name=Mmax_vdd
@@ -636,13 +613,10 @@ C {devices/lab_pin.sym} -900 -230 0 0 {name=l213 sig_type=std_logic lab=GN1}
 C {devices/lab_pin.sym} -900 -170 0 0 {name=l214 sig_type=std_logic lab=S2N}
 T {17 x 17 um, 0.43 pF, six
 times the charge-switch gate} -940 -150 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} -820 -450 0 0 {name=Cwire_s1n model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} -820 -480 0 0 {name=l215 sig_type=std_logic lab=S1N}
 C {devices/lab_pin.sym} -820 -420 0 0 {name=l216 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -820 -200 0 0 {name=Cwire_s2n model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} -820 -230 0 0 {name=l217 sig_type=std_logic lab=S2N}
 C {devices/lab_pin.sym} -820 -170 0 0 {name=l218 sig_type=std_logic lab=VSS}
-T {bottom plates, 7 aF/um2} -840 -110 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -680 -450 0 0 {name=Mclampn1
 l=0.45u
 w=1u
@@ -743,13 +717,10 @@ C {devices/lab_pin.sym} -210 -170 0 1 {name=l249 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -210 -200 0 1 {name=l250 sig_type=std_logic lab=VSS}
 T {Precharge, 1u, reaches VDD within the supply ramp.
 Helpers, 0.5u, load only the PRE gate.} -570 -150 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} -100 -450 0 0 {name=Cwire_gn1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} -100 -480 0 0 {name=l251 sig_type=std_logic lab=GN1}
 C {devices/lab_pin.sym} -100 -420 0 0 {name=l252 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -100 -200 0 0 {name=Cwire_gn2 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} -100 -230 0 0 {name=l253 sig_type=std_logic lab=GN2}
 C {devices/lab_pin.sym} -100 -170 0 0 {name=l254 sig_type=std_logic lab=VSS}
-T {gate wiring} -110 -150 0 0 0.18 0.18 {}
 
 T {PMOS booster, GP1 low in S1 and GP2 low in S2} 10 -600 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 50 -450 0 0 {name=Cboostp1 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
@@ -760,10 +731,8 @@ C {devices/lab_pin.sym} 50 -230 0 0 {name=l257 sig_type=std_logic lab=GP2}
 C {devices/lab_pin.sym} 50 -170 0 0 {name=l258 sig_type=std_logic lab=S2P}
 T {29 x 29 um, 1.26 pF, six
 times the transfer-switch gate} 10 -150 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 130 -450 0 0 {name=Cwire_s1p model=cparasitic C=6f spiceprefix=X}
 C {devices/lab_pin.sym} 130 -480 0 0 {name=l259 sig_type=std_logic lab=S1P}
 C {devices/lab_pin.sym} 130 -420 0 0 {name=l260 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 130 -200 0 0 {name=Cwire_s2p model=cparasitic C=6f spiceprefix=X}
 C {devices/lab_pin.sym} 130 -230 0 0 {name=l261 sig_type=std_logic lab=S2P}
 C {devices/lab_pin.sym} 130 -170 0 0 {name=l262 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 270 -450 0 0 {name=Mclampp1
@@ -818,13 +787,10 @@ C {devices/lab_pin.sym} 440 -170 0 1 {name=l277 sig_type=std_logic lab=GP2}
 C {devices/lab_pin.sym} 440 -200 0 1 {name=l278 sig_type=std_logic lab=VMAX}
 T {precharge, 1u, holds the
 switches off in power-down} 380 -150 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 550 -450 0 0 {name=Cwire_gp1 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 550 -480 0 0 {name=l279 sig_type=std_logic lab=GP1}
 C {devices/lab_pin.sym} 550 -420 0 0 {name=l280 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 550 -200 0 0 {name=Cwire_gp2 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 550 -230 0 0 {name=l281 sig_type=std_logic lab=GP2}
 C {devices/lab_pin.sym} 550 -170 0 0 {name=l282 sig_type=std_logic lab=VSS}
-T {gate wiring} 540 -150 0 0 0.18 0.18 {}
 
 T {level shifter, ENH = VMAX while EN is high} 690 -600 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 750 -450 0 0 {name=Mshift3

@@ -7,8 +7,12 @@ E {}
 T {ready_detector.sch: output ready detector with hysteresis} -500 -1100 0 0 0.5 0.5 {}
 L 4 -500 -1060 2800 -1060 {}
 T {The cut-off switches are four and seven equal units, so their on-resistance scales with the 7:4 ratio and cancels.
+RA lifts the reference so that both trips lie above 1.75 VDD. While READY is low the comparator sees tapr, and once it
+is high it sees taprl, so RH sets the hysteresis. The latch loads are weaker than the diodes and add no hysteresis.
+The select gates are driven from the buffer, not from rdy, which lingers mid-rail near a trip and left MLO half off.
+rdyb switches one stage before READY, so the first charge kick on ref always moves it toward the new reference.
 The RC timer holds READY low for 0.23 to 0.5 us after EN rises. The VOUT chain keeps its sleep charge, and while it
-drains the VOUT/7 tap overshoots the VDD/4 tap, so an unblanked comparator would flag a false READY.} -500 -1040 0 0 0.3 0.3 {}
+drains the VOUT/7 tap overshoots the reference tap, so an unblanked comparator would flag a false READY.} -500 -1040 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -500 -900 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -500 -860 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -500 -800 0 0 {name=p3 lab=EN}
@@ -143,18 +147,41 @@ C {devices/lab_pin.sym} 1420 -150 2 0 {name=lsr7s lab=tapr}
 T {unit, as MSO1} 1380 -130 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rhigh.sym} 700 -40 0 0 {name=RR4 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 700 -70 0 0 {name=lrr4p lab=tapr}
+C {devices/lab_pin.sym} 700 -70 0 0 {name=lrr4p lab=nra}
 C {devices/lab_pin.sym} 700 -10 0 0 {name=lrr4m lab=nrb1}
 C {sg13g2_pr/rhigh.sym} 700 60 0 0 {name=RR5 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 30 0 0 {name=lrr5p lab=nrb1}
 C {devices/lab_pin.sym} 700 90 0 0 {name=lrr5m lab=VSS}
 C {sg13g2_pr/rhigh.sym} 850 -40 0 0 {name=RR6 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 850 -70 0 0 {name=lrr6p lab=tapr}
+C {devices/lab_pin.sym} 850 -70 0 0 {name=lrr6p lab=nra}
 C {devices/lab_pin.sym} 850 -10 0 0 {name=lrr6m lab=nrb2}
 C {sg13g2_pr/rhigh.sym} 850 60 0 0 {name=RR7 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 850 30 0 0 {name=lrr7p lab=nrb2}
 C {devices/lab_pin.sym} 850 90 0 0 {name=lrr7m lab=VSS}
 T {bottom unit as two by two units, as RO7 to RO10} 980 -50 0 0 0.2 0.2 {}
+
+T {trip offset and hysteresis} 1280 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 1300 0 0 0 {name=RH w=1.4e-6 l=3.05e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 -30 0 0 {name=lrhp lab=tapr}
+C {devices/lab_pin.sym} 1300 30 0 0 {name=lrhm lab=taprl}
+T {1.05% of a unit, 0.019 VDD of hysteresis} 1410 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1300 100 0 0 {name=RA w=1.4e-6 l=13.50e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 70 0 0 {name=lrap lab=taprl}
+C {devices/lab_pin.sym} 1300 130 0 0 {name=lram lab=nra}
+T {4.52% of a unit, falling trip at 1.804 VDD;
+twice the unit width to keep its mismatch small} 1410 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MHI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 2 0 {name=lmhid lab=tapr}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=lmhig lab=rdyb}
+C {devices/lab_pin.sym} 1620 0 2 0 {name=lmhib lab=VSS}
+C {devices/lab_pin.sym} 1620 30 2 0 {name=lmhis lab=ref}
+T {minimum, carries no DC current} 1580 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 0 0 0 {name=MLO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1770 -30 2 0 {name=lmlod lab=taprl}
+C {devices/lab_pin.sym} 1730 0 0 0 {name=lmlog lab=READY}
+C {devices/lab_pin.sym} 1770 0 2 0 {name=lmlob lab=VSS}
+C {devices/lab_pin.sym} 1770 30 2 0 {name=lmlos lab=ref}
+T {as MHI} 1730 50 0 0 0.2 0.2 {}
 
 T {bias mirror} 1680 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -800 0 0 {name=MB l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -177,39 +204,39 @@ C {devices/lab_pin.sym} 2020 -770 2 0 {name=lmtd lab=cs}
 T {tail, 1:1 with MB} 1980 -750 0 0 0.2 0.2 {}
 
 T {input pair} 1780 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=M1 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -630 2 0 {name=lm1s lab=cs}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=lm1g lab=tapo}
 C {devices/lab_pin.sym} 1820 -600 2 0 {name=lm1b lab=cs}
 C {devices/lab_pin.sym} 1820 -570 2 0 {name=lm1d lab=da}
-T {weak inversion at 0.27 V, area for offset} 1760 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M2 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak inversion at 0.27 V, 20 um2 for offset} 1760 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -630 2 0 {name=lm2s lab=cs}
-C {devices/lab_pin.sym} 1980 -600 0 0 {name=lm2g lab=tapr}
+C {devices/lab_pin.sym} 1980 -600 0 0 {name=lm2g lab=ref}
 C {devices/lab_pin.sym} 2020 -600 2 0 {name=lm2b lab=cs}
 C {devices/lab_pin.sym} 2020 -570 2 0 {name=lm2d lab=db}
 T {as M1} 1980 -550 0 0 0.2 0.2 {}
 
-T {hysteretic load} 1680 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -400 0 0 {name=M3 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {load} 1680 -500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -400 0 0 {name=M3 l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -430 2 0 {name=lm3d lab=da}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=lm3g lab=da}
 C {devices/lab_pin.sym} 1720 -400 2 0 {name=lm3b lab=VSS}
 C {devices/lab_pin.sym} 1720 -370 2 0 {name=lm3s lab=VSS}
 T {long, low gm keeps its offset share small} 1660 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 -400 0 0 {name=M5 l=8u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 -400 0 0 {name=M5 l=16u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1870 -430 2 0 {name=lm5d lab=da}
 C {devices/lab_pin.sym} 1830 -400 0 0 {name=lm5g lab=db}
 C {devices/lab_pin.sym} 1870 -400 2 0 {name=lm5b lab=VSS}
 C {devices/lab_pin.sym} 1870 -370 2 0 {name=lm5s lab=VSS}
-T {1.2 x M4 sets the falling trip} 1830 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=M6 l=8u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.8 x M4, gain without a latch} 1830 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=M6 l=16u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -430 2 0 {name=lm6d lab=db}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=lm6g lab=da}
 C {devices/lab_pin.sym} 2020 -400 2 0 {name=lm6b lab=VSS}
 C {devices/lab_pin.sym} 2020 -370 2 0 {name=lm6s lab=VSS}
-T {1.2 x M3 sets the rising trip} 1980 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -400 0 0 {name=M4 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.8 x M3, as M5} 1980 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -400 0 0 {name=M4 l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2170 -430 2 0 {name=lm4d lab=db}
 C {devices/lab_pin.sym} 2130 -400 0 0 {name=lm4g lab=db}
 C {devices/lab_pin.sym} 2170 -400 2 0 {name=lm4b lab=VSS}
@@ -235,13 +262,13 @@ C {devices/lab_pin.sym} 2680 -600 0 0 {name=lm10g lab=pg}
 C {devices/lab_pin.sym} 2720 -600 2 0 {name=lm10b lab=VDD}
 C {devices/lab_pin.sym} 2720 -570 2 0 {name=lm10d lab=cout}
 T {as M9} 2680 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 -400 0 0 {name=M7 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 -400 0 0 {name=M7 l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2570 -430 2 0 {name=lm7d lab=pg}
 C {devices/lab_pin.sym} 2530 -400 0 0 {name=lm7g lab=da}
 C {devices/lab_pin.sym} 2570 -400 2 0 {name=lm7b lab=VSS}
 C {devices/lab_pin.sym} 2570 -370 2 0 {name=lm7s lab=VSS}
 T {as M3, mirrors da} 2530 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -400 0 0 {name=M8 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -400 0 0 {name=M8 l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -430 2 0 {name=lm8d lab=cout}
 C {devices/lab_pin.sym} 2680 -400 0 0 {name=lm8g lab=db}
 C {devices/lab_pin.sym} 2720 -400 2 0 {name=lm8b lab=VSS}
@@ -368,6 +395,10 @@ C {sg13g2_pr/cap_cpara.sym} 2300 500 0 0 {name=CW3 model=cparasitic C=2f spicepr
 C {devices/lab_pin.sym} 2300 470 0 0 {name=lcw3p lab=tapr}
 C {devices/lab_pin.sym} 2300 530 0 0 {name=lcw3m lab=VSS}
 T {tap route} 2260 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2750 500 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 2750 470 0 0 {name=lcw6p lab=ref}
+C {devices/lab_pin.sym} 2750 530 0 0 {name=lcw6m lab=VSS}
+T {reference route} 2710 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2450 500 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 2450 470 0 0 {name=lcw4p lab=IREADY}
 C {devices/lab_pin.sym} 2450 530 0 0 {name=lcw4m lab=VSS}

@@ -2,9 +2,9 @@
 * ------------------------------------------------------------------------------
 * trim_search_model.sp: known-answer deck for trim_search.ctl
 * ------------------------------------------------------------------------------
-* The probe runs at (BASE + SLOPE * code) MHz at 27 C and 1.2 V. It speeds up
-* with temperature (TC per kelvin) and in proportion to the supply, so a search
-* at the wrong conditions finds another code.
+* Q runs at (BASE + SLOPE * code) MHz at 27 C and 1.2 V and CLK at twice that.
+* Both speed up with temperature (TC per kelvin) and in proportion to the
+* supply, so a search at the wrong conditions finds another code.
 .temp {temp}
 .param vdd={vdd}
 .csparam vdd_corner = {{vdd}}
@@ -34,13 +34,15 @@ rload4 trim4 0 1g
 bcode code 0 v = (v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3) + 16*v(trim4)) / v(vdd)
 bfreq freq 0 v = 1e6 * ({base} + {slope} * v(code)) * (1 + {tc} * (temper - 27)) * v(vdd) / 1.2
 bq    q    0 v = {swing} * 0.5 * v(vdd) * (1 + tanh(30 * sin(2 * pi * v(freq) * time)))
+bclk  clk  0 v = {swing} * 0.5 * v(vdd) * (1 + tanh(30 * sin(4 * pi * v(freq) * time)))
 
 .control
-set trim_probe = "v(q)"
+set trim_scripts = "$ROOT/benches"
+set trim_probe = "{probe}"
+set trim_ratio = {ratio}
 set trim_tran = "{tran}"
 {retry}
 set trim_from = 0.2u
-set trim_to = 1.2u
 source $ROOT/benches/trim_search.ctl
 echo "model_code = $&trim_code"
 echo "model_fsw_mhz = $&trim_fsw_mhz"

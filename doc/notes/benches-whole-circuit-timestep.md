@@ -11,3 +11,5 @@ Replacing the B source that drove EN (v(vdd) times a shape) with a plain PWL sou
 ## 3. Fix
 
 Every transient of the whole-circuit benches, trim steps included, is limited to 0.2 ns steps. That costs about 8 CPU minutes for the 8 us run. The trim bench, whose steps are short, keeps its own step and reruns a step that stops with 0.1 ns steps instead.
+
+The limit stays. The steps of these circuits average well under 0.2 ns anyway, so in the clock chain it costs about 11% of the CPU time against a 2 ns limit, and the runs were shortened instead (Whole-circuit and trim benches: run time and start state).

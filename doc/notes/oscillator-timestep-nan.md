@@ -11,3 +11,5 @@ The kit's PSP model has no voltage limiting, so a Newton iterate taken with a lo
 ## 3. Fix
 
 A maximum step of 0.1 ns removed the failures (0 of 48) at 1.5 times the CPU time. The trim search instead runs a step that stops short of its window once more with the trapezoidal rule and then restores the deck's method, and it stops with an error if the second run stops short too. The trim bench treats its two corner runs the same way. The first run's message stays in the log, so a deck bench judged on its log would still need the retry to be accepted there. Long whole-circuit transients meet the same failure.
+
+The trim bench later moved to a single search transient at a 0.2 ns maximum step, with a rerun at 0.1 ns, because the longer transient stopped far more often at 0.5 ns (Clock chain: "timestep too small" traced to the oscillator).

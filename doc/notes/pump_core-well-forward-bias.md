@@ -24,3 +24,18 @@ The four tie devices of each plate were widened from 1 um to 4 um. This lowered 
 From the third cycle on, no pulse exceeds 0.45 V on a p-well or 0.21 V on an n-well at any corner. Ties of 16 um lowered the peaks to 0.70 to 0.80 V on the p-well and 0.46 to 0.67 V on the n-well and shortened the pulses to 0.4 ns or less, but their gate and junction capacitance on the top plates cost 0.4 points of core efficiency at typical, so they were not kept.
 
 The p-well pulse is collected by the nBuLay at VDD, so it only charges the plate from VDD, in the direction of the charge switch. The n-well pulse injects roughly 40 fC into the substrate per edge (60 fF of well charged by about 0.7 V), on the first two cycles after enable only, so the layout must place substrate taps beside the transfer-switch n-wells.
+
+## 4. Extracted core
+
+The pulses were measured again on the extracted core with the well junctions of pump_wells in place, in a copy of the core testbench that printed the largest forward bias of each well in the first 200 ns after EN and in the last microsecond. The copy is not part of the project. The following table gives the largest pulse of each plate in the first 200 ns.
+
+| Junction | Corner | Plate 1 | Plate 2 |
+|---|---|---|---|
+| p-well to top plate | typical | 0.85 V | 0.86 V |
+| p-well to top plate | slow_cold | 0.65 V | 0.73 V |
+| p-well to top plate | fast_hot | 0.96 V | 0.83 V |
+| top plate to n-well | typical | 0.66 V | 0.58 V |
+| top plate to n-well | slow_cold | 0.64 V | 0.68 V |
+| top plate to n-well | fast_hot | 0.63 V | 0.58 V |
+
+The peaks lie within 0.05 V of the schematic's, except the n-well pulse at slow_cold, which rose from 0.56 V to 0.68 V. In the last microsecond the largest forward bias of plate 1 is 0.08 V on the p-well and 0.10 V on the n-well at slow_cold, and lower at the other corners. The layout places substrate taps on both sides of each transfer-switch n-well.

@@ -11,3 +11,5 @@ Sense resistors in series with the latch devices showed that at the point where 
 ## 3. Fix
 
 M5 and M6 are now equal (0.6/8 um, 1.2 times M3 and M4), which lowers the falling share and the early conduction of M5 and still gives a loop gain of 1.44. The bench trip ratio is then 1.790 at fast_hot, 1.802 at typical and 1.809 at slow_cold, and the hysteresis is 104 to 152 mV at VOUT on the bench ramps over both supplies. The remaining spread across corners comes from the divider lag, which is largest at slow_cold, and from this effect.
+
+The cross-coupled hysteresis was later replaced by a switched reference tap (ready_detector: falling trip below 1.75 VDD). M5 and M6 are now 0.8 times M3 and M4, so the comparator no longer latches and this effect sets neither trip.

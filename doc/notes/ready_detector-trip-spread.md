@@ -21,3 +21,5 @@ The rhigh mismatch of the kit is 5% for one square micrometre, and the bottom un
 ## 3. Fix
 
 The bottom unit of each divider is built as two by two units of the same size. It keeps the unit resistance and temperature behaviour exactly and has four times the area, which cut the resistor share to 0.0067. The loads were lengthened to 8 um, which lowers their gm over the current and cut their share to 0.0058. A longer channel was chosen over a wider one because it keeps the gate capacitance of the latch nodes the same as a 1/4 um device. The falling ramp of the bench now ends at 1.55 VDD. With these changes the ten samples give a sigma of 0.011 to 0.012 at every corner and supply, and every sample lies between 1.771 and 1.829.
+
+The loads are now 16 um long and the input pair 20/1 um (ready_detector: falling trip below 1.75 VDD). The sigma of both trip ratios is 0.013 to 0.015 over the same ten samples.

@@ -21,3 +21,5 @@ The following runs cover the case.
 | `signoff sim signoff/fringepump.toml ready_wake --corner fast_hot` | `false_ready = 0` |
 
 The same deck with VOUT held at 1.72 and 1.74 VDD through the wake (fast_hot at 1.08 V and 1.32 V, slow_cold at 1.32 V, typical at 1.2 V) also gave no pulse. The blanking costs no ready time from a cold start, because the pump needs longer than 0.5 us to bring VOUT from ground to the trip.
+
+The three ready_wake runs were repeated after the reference taps were added (ready_detector: falling trip below 1.75 VDD) and again gave `false_ready = 0`. So did the copy with VOUT held at 1.74 VDD through the wake, at the same corners and supplies.
