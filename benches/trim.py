@@ -108,10 +108,10 @@ while trim_attempt le 2
     end
     if corner_pass eq 0
       echo "trimmed_from = $&trim_open"
-      echo "trimmed_to = $&trim_until"
+      echo "trimmed_to = $&trim_now"
     else
       echo "untrimmed_from = $&trim_open"
-      echo "untrimmed_to = $&trim_until"
+      echo "untrimmed_to = $&trim_now"
     end
     let corner_pass = corner_pass + 1
   end
@@ -160,15 +160,23 @@ def read_waveform(path):
     return times, values
 
 
+# ngspice's echo prints six significant digits, so a window end of about
+# 500 ns can read up to 0.5 ps short of the sample where the window closed.
+ECHO_ROUNDING_S = 1e-12
+
+
 def rising_crossings(times, values, threshold, start, stop):
-    """Times at which the signal rises through the threshold within the window."""
+    """Times at which the signal rises through the threshold within the window.
+
+    An edge belongs to the window when its first sample above the threshold
+    does, as in the control script that closed the window, so an edge that
+    straddles either end is counted the same way by both.
+    """
     crossings = []
     for k in range(1, len(times)):
         low, high = values[k - 1], values[k]
-        if low < threshold <= high:
-            t = times[k - 1] + (threshold - low) * (times[k] - times[k - 1]) / (high - low)
-            if start <= t <= stop:
-                crossings.append(t)
+        if low < threshold <= high and start < times[k] <= stop:
+            crossings.append(times[k - 1] + (threshold - low) * (times[k] - times[k - 1]) / (high - low))
     return crossings
 
 
@@ -221,9 +229,9 @@ def main():
     half = figures["corner_vdd"] / 2
     times, values = read_waveform(os.path.join(folder, "corner.txt"))
     trimmed = frequency_mhz(times, values, half, figures["trimmed_from"],
-                            figures["trimmed_to"])
+                            figures["trimmed_to"] + ECHO_ROUNDING_S)
     untrimmed = frequency_mhz(times, values, half, figures["untrimmed_from"],
-                              figures["untrimmed_to"])
+                              figures["untrimmed_to"] + ECHO_ROUNDING_S)
 
     print(f"trim_code = {figures['search_code']:.0f}")
     print(f"fsw_mhz = {trimmed:.4f}")

@@ -37,8 +37,10 @@ carries and the run that covers it.
        booster without precharge recovered in about eight cycles rather
        than stalling, with READY's level reached in 0.63 us instead of
        0.29 us at slow_cold.
-     - row ready_time at every corner. The run with HV thresholds raised
-       50 mV is not done yet (listed in signoff/pending).
+     - row ready_time at every corner, and `make crossings` at slow_cold
+       with both HV thresholds 50 mV up (doc/crossings.md): READY 1.036 us
+       after EN and VOUT 2.021 V on the whole circuit with the extracted
+       core, the booster node at 1.081 V at the EN edge.
    * - R3
      - The trim result had no pin, so the fuses could not be programmed.
      - high
@@ -67,7 +69,9 @@ carries and the run that covers it.
        residual of a whole step.
      - medium
      - A last count at the chosen code plus one keeps the nearer code.
-     - trim bench ``trim_error_pct`` for every sample
+     - trim bench ``trim_error_pct`` for every sample, and `make crossings`
+       at typical with rppd and cap_cmim both high and both low
+       (doc/crossings.md): 10.08 and 10.04 MHz after trim
    * - R7
      - The benches as first planned needed 200 to 850 CPU minutes.
      - medium
@@ -106,8 +110,9 @@ design does about each.
      - high
      - The pump bench must take the extracted pump_core netlist once the
        core is drawn, and fail when it is missing.
-     - not built yet: the core layout and its configuration are listed in
-       signoff/pending
+     - signoff/fringepump.toml and signoff/review_cases.toml take
+       pump_core's layout, so the pump and core benches simulate the
+       extracted core, and a missing extraction fails the run
    * - S3
      - The two port tables of the plan disagree on when TRIM_CODE is lost,
        so a tester could read and fuse the reset value.

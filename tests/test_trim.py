@@ -43,6 +43,26 @@ class Waveform(unittest.TestCase):
         self.assertAlmostEqual(edges[0], 221e-9, delta=0.1e-9)
         self.assertAlmostEqual(edges[1], 321e-9, delta=0.1e-9)
 
+    def test_edge_at_window_start_counts_by_its_sample(self):
+        # The first edge crosses 0.6 V at 100 ns, before a window that opens
+        # at 100.5 ns, but its first sample above the threshold lies at
+        # 101 ns, inside the window, where the control script counted it.
+        times = [0.0, 99.0e-9, 101.0e-9, 150e-9, 199.0e-9, 200.2e-9]
+        values = [0.0, 0.0, 1.2, 1.2, 0.0, 0.72]
+        edges = trim.rising_crossings(times, values, 0.6, 100.5e-9, 200.2e-9)
+        self.assertEqual(len(edges), 2)
+        self.assertAlmostEqual(edges[0], 100.0e-9, delta=0.01e-9)
+        self.assertAlmostEqual(edges[1], 200.0e-9, delta=0.01e-9)
+        self.assertAlmostEqual(trim.frequency_mhz(times, values, 0.6, 100.5e-9, 200.2e-9),
+                               10.0, delta=0.01)
+        # a window end printed 0.3 ps short of that sample, as echo rounds it
+        printed_stop = 200.2e-9 - 0.3e-12
+        self.assertEqual(len(trim.rising_crossings(times, values, 0.6, 100.5e-9, printed_stop)), 1)
+        self.assertEqual(len(trim.rising_crossings(times, values, 0.6, 100.5e-9,
+                                                   printed_stop + trim.ECHO_ROUNDING_S)), 2)
+        # a window that closes before the second edge's sample holds one edge
+        self.assertEqual(len(trim.rising_crossings(times, values, 0.6, 100.5e-9, 200.1e-9)), 1)
+
     def test_one_edge_is_not_a_period(self):
         times, values = trim.read_waveform(case("trim_q_5mhz.txt"))
         with self.assertRaises(ValueError):
