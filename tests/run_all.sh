@@ -13,14 +13,38 @@ unit_status=${PIPESTATUS[0]}
 [ "$unit_status" -eq 0 ] || status=1
 
 # sign-off of every configuration
-for config in signoff/*.toml; do
-  case "$config" in *.limits.toml) continue ;; esac
-  echo "=== signoff run $config"
+# signoff queues runs in the order of the rows, so the macro's last runs (one
+# no-load run) leave most cores idle. The macro therefore takes seven cores and
+# the other configurations run one after another on the eighth. Each log is
+# printed whole once its run has ended.
+run_config() {
+  local config=$1 cores=$2 log
+  log="build/$(basename "$config" .toml).signoff.log"
+  local start
   start=$(date +%s)
-  signoff run "$config" 2>&1 | tee "build/$(basename "$config" .toml).signoff.log"
-  run_status=${PIPESTATUS[0]}
-  echo "wall time of $config: $(( $(date +%s) - start )) s"
-  [ "$run_status" -eq 0 ] || status=1
+  signoff run -j "$cores" "$config" > "$log" 2>&1
+  local run_status=$?
+  echo "wall time of $config: $(( $(date +%s) - start )) s" >> "$log"
+  return $run_status
+}
+
+macro=signoff/fringepump.toml
+others=()
+for config in signoff/*.toml; do
+  case "$config" in *.limits.toml|"$macro") continue ;; esac
+  others+=("$config")
+done
+
+run_config "$macro" 7 &
+macro_pid=$!
+for config in "${others[@]}"; do
+  run_config "$config" 1 || status=1
+done
+wait "$macro_pid" || status=1
+
+for config in "$macro" "${others[@]}"; do
+  echo "=== signoff run $config"
+  cat "build/$(basename "$config" .toml).signoff.log"
 done
 
 # bench wall times
