@@ -92,7 +92,8 @@ def main(argv):
     print()
     for item in spec["items"]:
         if item["status"] != "pass":
-            print(f"- {item['name']}: {item['text']}")
+            text = item["text"].replace(os.getcwd() + os.sep, "")
+            print(f"- {item['name']}: {text}")
     return 0
 
 

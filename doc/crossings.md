@@ -31,6 +31,6 @@ no value.
 
 The report's own words on each row that failed or gave no value:
 
-- frequency: 1 of 11 runs gave no value: at ss_passives_low, the command of bench trim exited with 1: trim: ngspice failed, see /work/main/build/signoff/crossings/spec/trim/ss_passives_low/trim.log; see build/signoff/crossings/spec/trim/ss_passives_low/command.log
-- trim_error: 1 of 11 runs gave no value: at ss_passives_low, the command of bench trim exited with 1: trim: ngspice failed, see /work/main/build/signoff/crossings/spec/trim/ss_passives_low/trim.log; see build/signoff/crossings/spec/trim/ss_passives_low/command.log
+- frequency: 1 of 11 runs gave no value: at ss_passives_low, the command of bench trim exited with 1: trim: ngspice failed, see build/signoff/crossings/spec/trim/ss_passives_low/trim.log; see build/signoff/crossings/spec/trim/ss_passives_low/command.log
+- trim_error: 1 of 11 runs gave no value: at ss_passives_low, the command of bench trim exited with 1: trim: ngspice failed, see build/signoff/crossings/spec/trim/ss_passives_low/trim.log; see build/signoff/crossings/spec/trim/ss_passives_low/command.log
 - powerdown_current: 1 of 11 runs gave no value: at slow_cold_hv_plus_50mv, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.82929e-07, timestep = 1.25e-18: trouble with xshare_wells.xbox1.xdpwdnw:dinner_mod-instance d.xshare_wells.xbox1.xdpwdnw.dinner, tran simulation(s) aborted and 1 more; see build/signoff/crossings/spec/powerdown/slow_cold_hv_plus_50mv/run.log
