@@ -5,6 +5,7 @@
 .include ../spice/fringepump.spice
 .param t_enable = 1.2u
 .include whole_circuit.inc
+.include analog_top.inc
 
 .csparam vdd_corner = {vdd}
 .csparam enable_time = {t_enable}
@@ -14,7 +15,7 @@
 * A maximum step of 0.2 ns, because the whole circuit stalled with "timestep
 * too small" at random points of longer-stepped transients.
 set trim_scripts = "$ROOT/benches"
-set trim_probe = "v(xdut.clk)"
+set trim_probe = "v(clk)"
 set trim_ratio = 2
 set trim_tran = "tran 0.2n 3u 0 0.2n uic"
 set trim_from = 350n

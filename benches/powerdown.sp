@@ -3,10 +3,28 @@
 * powerdown.sp: supply current with EN low from a cold start
 * ------------------------------------------------------------------------------
 * The macro never sees EN rise. A second set of the leaf cells, each on its own
-* ammeter and wired as in the macro, gives each block's share.
+* ammeter and wired as in the macro, gives each block's share. The sequencer
+* has no copy there, so its leakage through the VTEST header counts in the
+* macro's total alone.
 .include ../spice/fringepump.spice
+.include ../build/trim_sequencer.spice
 .param t_enable = 1
 .include whole_circuit.inc
+
+* test mode off, sequencer in reset with its reference clock stopped
+rtest    test       0 1k
+rstart   trim_start 0 1k
+rrefclk  ref_clk    0 1k
+
+* macro with the routed sequencer behind its header, test outputs into the tester
+xdut vdd 0 en ibias fuse0 fuse1 fuse2 fuse3 fuse4 test trim_start ref_clk vout ready
++ trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_done fringepump
+ctrim0    trim_code0 0 20f
+ctrim1    trim_code1 0 20f
+ctrim2    trim_code2 0 20f
+ctrim3    trim_code3 0 20f
+ctrim4    trim_code4 0 20f
+ctrimdone trim_done  0 20f
 
 * leaf cells on separate ammeters, from a supply of their own
 vsup_share    vdd_share 0 pwl(0 0 1u {vdd})
@@ -33,7 +51,7 @@ xshare_res    share_vout 0 cap_cmim w=74u l=74u
 .csparam vdd_corner = {vdd}
 .control
 alter vcode4 dc = $&vdd_corner
-save v(vout) i(vtrimdelta) i(vshare_select) i(vshare_osc) i(vshare_div) i(vshare_phase)
+save v(vout) v(xdut.vtest) i(vtrimdelta) i(vshare_select) i(vshare_osc) i(vshare_div) i(vshare_phase)
 + i(vshare_core) i(vshare_ready)
 tran 10n 1005u 0 1u uic
 rusage time

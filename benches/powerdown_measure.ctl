@@ -59,4 +59,12 @@ if share_ready > -0.5
   let share_ready_na = share_ready * 1e9
   echo "share_ready_na = $&share_ready_na"
 end
+
+* sequencer rail behind its header
+let vtest_late = -1
+meas tran vtest_late avg v(xdut.vtest) from=1000u to=1005u
+if vtest_late > -0.5
+  let vtest_mv = vtest_late * 1000
+  echo "vtest_mv = $&vtest_mv"
+end
 .endc

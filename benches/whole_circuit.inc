@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* whole_circuit.inc: supplies, stimulus and macro of the whole-circuit benches
+* whole_circuit.inc: supplies, stimulus and loads of the whole-circuit benches
 * ------------------------------------------------------------------------------
 * Every transient starts with uic, so each node starts at 0 V and no operating
 * point is solved. VDD ramps from 0 over 1 us with EN low, and EN and the
@@ -31,19 +31,6 @@ rcode1 code1 fuse1 1k
 rcode2 code2 fuse2 1k
 rcode3 code3 fuse3 1k
 rcode4 code4 fuse4 1k
-
-* test pins held low until the sequencer is placed
-rtest    test    0 1k
-rsearch0 search0 0 1k
-rsearch1 search1 0 1k
-rsearch2 search2 0 1k
-rsearch3 search3 0 1k
-rsearch4 search4 0 1k
-rvtest   vtest   0 1meg
-
-* macro
-xdut vdd 0 en ibias fuse0 fuse1 fuse2 fuse3 fuse4 test vout ready
-+ search0 search1 search2 search3 search4 vtest fringepump
 
 * switch gate stand-in, 10 pF as two 5 pF units
 xgate1 vout 0 cap_cmim w=57.7u l=57.7u

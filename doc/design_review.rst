@@ -194,8 +194,8 @@ shown, each with a failing case.
 
 The work orders for the drawn core and for the model, sequencer and datasheet
 were read against the specification, the plan and the first working circuit.
-The three findings on the drawn core are kept here. W3 and W4 belong to the
-model and the sequencer, which are not built yet.
+W1, W2 and W5 concern the drawn core, W3 the model bench and W4 the trim
+sequencer and its procedure.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +227,35 @@ model and the sequencer, which are not built yet.
        decimal slip in the length of the offset segment RA lowers the
        rising trip to about 1.77 VDD.
      - fault ready_offset_length in signoff/fringepump.toml, caught by row
-       ready_threshold
+       ready_threshold. The second circuit fault, ready_divider_unit_width
+       (unit RO6 of the VOUT divider at twice its width), moves the rising
+       trip that the model takes from the ready bench to about 1.70 VDD and
+       is caught by the same row
+   * - W3
+     - Three whole-circuit transients per corner for the model, each with
+       its own trim, add about 45 CPU minutes, and CI would rise to about
+       34 minutes.
+     - medium
+     - The model bench trims once in a block run of the oscillator,
+       divider and phase generator and runs one whole-circuit transient per
+       corner with a load staircase of 50, 150 and 100 uA. V0 and Rout come
+       from the first two steps, t0 and the READY delay from the start, and
+       the model is compared on the third step.
+     - bench model in signoff/fringepump.toml, row model_agreement, and the
+       CPU time table of README.md
+   * - W4
+     - A trim procedure of TEST, TRIM_START, REF_CLK and TRIM_DONE alone
+       leaves EN low. The oscillator is stopped, every count is 0, every bit
+       is kept, and TRIM_DONE offers code 31 (12.1 to 13.2 MHz) for the
+       fuses.
+     - high
+     - The datasheet's procedure raises EN with IBIAS on before TRIM_START.
+       A count below 160 (half the target of 320) ends the search in its
+       failed state, with TRIM_DONE low and TRIM_CODE at 0, and the code
+       to the oscillator returns to FUSE[4:0].
+     - the sequencer bench's stopped-oscillator and missing-reference
+       cases (row sequencer_bench), and the trim procedure of
+       doc/datasheet.md
    * - W5
      - review_cases would still simulate pump_core's schematic, which has
        lost its wire loads, and a forward-bias run on a capacitance-only

@@ -1,10 +1,28 @@
 * ------------------------------------------------------------------------------
 * fringepump.spice: top level of the charge-pump macro
 * ------------------------------------------------------------------------------
-* SEARCH0..4 and VTEST stay pins until the trim sequencer is placed inside.
+* fringepump_analog holds every analog block. The whole-circuit benches use it
+* alone, because the trim sequencer sits unpowered behind the VTEST header
+* outside test mode. fringepump adds the routed sequencer, which the flow
+* writes to build/trim_sequencer.spice.
 
-.subckt fringepump VDD VSS EN IBIAS FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 TEST VOUT READY
-+ SEARCH0 SEARCH1 SEARCH2 SEARCH3 SEARCH4 VTEST
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+.subckt fringepump VDD VSS EN IBIAS FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 TEST TRIM_START
++ REF_CLK VOUT READY TRIM_CODE0 TRIM_CODE1 TRIM_CODE2 TRIM_CODE3 TRIM_CODE4 TRIM_DONE
+xanalog    VDD VSS EN IBIAS FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 TEST VOUT READY
++ SEARCH0 SEARCH1 SEARCH2 SEARCH3 SEARCH4 VTEST CLK fringepump_analog
+xsequencer VTEST VSS REF_CLK CLK TRIM_START FUSE0 FUSE1 FUSE2 FUSE3 FUSE4
++ SEARCH0 SEARCH1 SEARCH2 SEARCH3 SEARCH4 TRIM_CODE0 TRIM_CODE1 TRIM_CODE2 TRIM_CODE3
++ TRIM_CODE4 TRIM_DONE trim_sequencer
+.ends fringepump
+
+* ------------------------------------------------------------------------------
+* Analog top level
+* ------------------------------------------------------------------------------
+.subckt fringepump_analog VDD VSS EN IBIAS FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 TEST VOUT READY
++ SEARCH0 SEARCH1 SEARCH2 SEARCH3 SEARCH4 VTEST CLK
 
 * code select
 xselect VDD VSS TEST FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 SEARCH0 SEARCH1 SEARCH2 SEARCH3
@@ -44,6 +62,6 @@ xws1     S1     VSS cparasitic c=10f
 xws2     S2     VSS cparasitic c=10f
 xwiready IREADY VSS cparasitic c=5f
 xwvout   VOUT   VSS cparasitic c=50f
-.ends fringepump
+.ends fringepump_analog
 
 .include pump_wells.spice

@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------
 # A run's wall time is taken as the time from its deck being written to its log
 # being last written, so it includes ngspice's start-up. A deck bench leaves
-# run.log, a command bench command.log beside the deck that it wrote.
+# run.log, a command bench command.log beside the deck that it wrote. A command
+# bench that writes no deck (Icarus, the flow's reports) is timed from the
+# header that signoff writes before the command starts.
 import os
 import sys
 
@@ -23,6 +25,8 @@ def run_times(signoff_folder):
                 if not logs:
                     continue
                 deck = [name for name in files if name.endswith(".sp")]
+                if not deck and "command.log" in logs and "header.spice" in files:
+                    deck = ["header.spice"]
                 if not deck:
                     raise ValueError(f"run folder without a deck: {folder}")
                 start = min(os.path.getmtime(os.path.join(folder, name)) for name in deck)

@@ -33,6 +33,17 @@ class BenchTimes(unittest.TestCase):
             make_run(root, "trim", "typical_sample_1", 500.0, 590.0, "trim.sp", "command.log")
             self.assertEqual(run_times(root)[("fringepump", "trim")], [90.0])
 
+    def test_command_bench_without_deck(self):
+        with tempfile.TemporaryDirectory() as root:
+            make_run(root, "sequencer", "typical", 700.0, 702.5, "header.spice", "command.log")
+            self.assertEqual(run_times(root)[("fringepump", "sequencer")], [2.5])
+
+    def test_deck_bench_without_deck_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            make_run(root, "pump", "typical", 700.0, 702.5, "header.spice", "run.log")
+            with self.assertRaises(ValueError):
+                run_times(root)
+
     def test_longest_in_either_order(self):
         for first, second in ((30.0, 90.0), (90.0, 30.0)):
             with tempfile.TemporaryDirectory() as root:
