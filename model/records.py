@@ -105,6 +105,13 @@ def main():
         print()
         print(f"## {corner}")
         print()
+        print("The model ran with the following parameters of the model bench.")
+        print()
+        print("| Parameter | Value |")
+        print("|---|---|")
+        for name, value in parameters.items():
+            print(f"| {name} | {value:.6g} |")
+        print()
         print("The settled output against load current is given in the following table.")
         print()
         print("| Load (uA) | VOUT (V) | Ripple (mV) | READY |")

@@ -7,27 +7,29 @@ fringepump is a hard macro on IHP SG13G2 that supplies the boosted gate voltage 
 The signal flow in normal operation is shown below.
 
 ```
- IBIAS  FUSE[4:0], TEST, SEARCH[4:0]
-   |      |
-   |   +-------------+ TRIM[4:0]
-   |   | trim_select |----------+
-   |   +-------------+          |
-   v                            v
+ IBIAS   FUSE[4:0]  TEST  TRIM_START  REF_CLK
+   |        |        |        |          |
+   |     +------------------+ SEARCH[4:0] +----------------+
+   |     | trim_select      |<------------| trim_sequencer |--> TRIM_CODE[4:0], TRIM_DONE
+   |     | (VTEST header)   |------------>| (on VTEST)     |
+   |     +------------------+   VTEST     +----------------+
+   |        | TRIM[4:0]                          ^ CLK
+   v        v                                    |
  +------------+ 20 MHz +---------+ 10 MHz +-----------------+ P1 P2 +-----------+
- | oscillator |------->| divider |------->| phase_generator |------>| pump_core |--+--> VOUT
- +------------+  CLK   +---------+  Q QB  +-----------------+ S1 S2 +-----------+  |
-   ^    | IREADY                                                                  = 90 pF
+ | oscillator |---+--->| divider |------->| phase_generator |------>| pump_core |--+--> VOUT
+ +------------+CLK|    +---------+  Q QB  +-----------------+ S1 S2 +-----------+  |
+   ^    | IREADY  +--> trim_sequencer                                              = 90 pF
  EN|    v                                                                          |
    |  +----------------+                                                           |
    +->| ready_detector |<----------------------------------------------------------+
       +----------------+----> READY (VOUT above 1.75 VDD)
 ```
 
-The leaf cells are xschem schematics in xschem/, one cell a file, and the top level spice/fringepump.spice instantiates them with the 90 pF reservoir. pump_core is also drawn (layout/pump_core.py), and every bench of the macro simulates its extracted netlist. Magic extracts no well junction, so pump_core brings its four switch wells out as ports, and the junction cell spice/pump_wells.spice (the kit's isolbox for each isolated p-well, a deep n-well junction for each transfer-switch n-well) stands beside it in every deck. Until the trim sequencer is placed inside the macro, its code nets SEARCH[4:0] and its supply VTEST are pins of the top level, held low by every bench.
+The leaf cells are xschem schematics in xschem/, one cell a file, drawn with wires along their signal paths. spice/fringepump.spice holds the analog top level fringepump_analog, which instantiates them with the 90 pF reservoir, and the macro fringepump, which adds the trim sequencer on its VTEST rail. The sequencer is rtl/trim_sequencer.sv, taken through the stock OpenROAD flow on sg13g2_stdcell by flow/run.sh, and its routed netlist is written as the kit's standard-cell SPICE to build/trim_sequencer.spice. The whole-circuit benches hold fringepump_analog alone, because the sequencer is unpowered outside test mode, and the power-down bench holds the whole macro. pump_core is also drawn (layout/pump_core.py), and every bench of the macro simulates its extracted netlist. Magic extracts no well junction, so pump_core brings its four switch wells out as ports, and the junction cell spice/pump_wells.spice (the kit's isolbox for each isolated p-well, a deep n-well junction for each transfer-switch n-well) stands beside it in every deck. model/fringepump_model.sv is a real-number model of the pump, and doc/datasheet.md is the datasheet.
 
 ## 2. Results
 
-Every figure below comes from one run of .ci/run on a fresh clone of commit 41e2c19 (`signoff run` on signoff/fringepump.toml, signoff/review_cases.toml and signoff/pump_core.toml). The same figures come from `signoff sim signoff/fringepump.toml BENCH --corner CORNER`, which runs the same decks with the same seeds. The whole-circuit benches hold pump_core as its extracted layout with pump_wells beside it and every other block as its schematic, so their figures are marked "extracted core". No figure comes from the model yet.
+Every figure below comes from one run of .ci/run on a fresh clone of commit 8f394f8 (`signoff run` on signoff/fringepump.toml, signoff/review_cases.toml and signoff/pump_core.toml, each SIGNOFF PASS). The same figures come from `signoff sim signoff/fringepump.toml BENCH --corner CORNER`, which runs the same decks with the same seeds. The whole-circuit benches hold pump_core as its extracted layout with pump_wells beside it and every other block as its schematic, so their figures are marked "extracted core". The later commits of this revision redraw the schematics and leave every netlist unchanged apart from instance order.
 
 The binding rows of the specification are given first, at each corner where the locked limits hold them.
 
@@ -42,11 +44,30 @@ The binding rows of the specification are given first, at each corner where the 
 | frequency (after trim, 10 samples, 1.08 and 1.32 V, -40 and 85 C) | 8.5 to 11.5 MHz | 9.473 to 10.303 MHz | 9.543 to 10.254 MHz | 9.429 to 10.293 MHz | schematic | trim |
 | efficiency (full load, 1.2 V, 27 C) | at least 70% | 76.2% | | | extracted core | pump |
 | noload_current (1.2 V, 27 C) | at most 120 uA | 55.9 uA | | | extracted core | noload |
-| powerdown_current (1.32 V, 85 C) | at most 500 nA | | | 229 nA | extracted core | powerdown |
+| powerdown_current (1.32 V, 85 C, routed sequencer behind its header) | at most 500 nA | | | 229.3 nA | extracted core and routed sequencer | powerdown |
+| model_agreement (mean VOUT on the 100 uA step, model against transistors) | at most 30 mV | 0.84 mV | 4.32 mV | 0.64 mV | model against extracted core | model |
+| sequencer_bench (failed checks of 52) | at most 0 | 0 | | | RTL in Icarus | sequencer |
+| sequencer_reset (outputs unknown after reset) | at most 0 | 0 | | | RTL in Icarus | sequencer |
+| flow_routing (violations after detailed routing) | at most 0 | 0 | | | routed sequencer | flow |
+| flow_slack_slow (worst setup or hold slack, slow Liberty, 5% derate) | at least 0 ns | 0.297 ns | | | routed sequencer | flow |
+| flow_slack_fast (worst setup or hold slack, fast Liberty, 5% derate) | at least 0 ns | 0.095 ns | | | routed sequencer | flow |
 
-The stretch rows are printed and gate nothing. Efficiency at typical is 76.2% against the 78% stretch, which the schematic core met (79.6%) and the extracted core misses. READY comes within the 1 us stretch at every corner. The untrimmed switching frequency at code 16 spans 9.148 to 10.637 MHz at typical, 9.092 to 10.541 MHz at slow_cold and 9.280 to 10.856 MHz at fast_hot over the same runs.
+The logic and flow rows sit in the typical column because they do not depend on a process corner of the analog blocks. The flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and both worst slacks are hold slacks (the setup slacks are 21.9 and 23.6 ns). The sequencer stays at 0.05 mV on its VTEST rail in power-down, so the macro's power-down current is the same as without it to 0.1 nA.
 
-The drawn core alone (signoff/pump_core.toml) gave SIGNOFF PASS in the same run: no DRC error in the kit's KLayout deck, an LVS match of 76 devices and 12 ports, and the following figures of its core testbench on the extracted netlist.
+The model takes its parameters from the same whole-circuit run in which it is compared (doc/datasheet.md, section 11). The following table gives them.
+
+| Parameter | typical | slow_cold | fast_hot | Source | Bench |
+|---|---|---|---|---|---|
+| V0, open-circuit output | 2.3931 V | 2.1524 V | 2.6335 V | extracted core | model |
+| Rout, output resistance | 712.7 ohm | 985.3 ohm | 604.1 ohm | extracted core | model |
+| t0, start delay after EN | 0.0739 us | 0.0693 us | 0.0915 us | extracted core | model |
+| ripple at about 155 uA | 30.94 mV | 34.45 mV | 28.97 mV | extracted core | model |
+| switching frequency after trim | 9.919 MHz | 9.758 MHz | 10.067 MHz | extracted core | model |
+| mean VOUT at about 105 uA, transistors and model | 2.3169 and 2.3178 V | 2.0444 and 2.0487 V | 2.5685 and 2.5692 V | extracted core and model | model |
+
+The stretch rows are printed and gate nothing. Efficiency at typical is 76.2% against the 78% stretch, which the schematic core met (79.6%) and the extracted core misses. READY comes within the 1 us stretch at every corner (0.915 us at slow_cold at worst). The untrimmed switching frequency at code 16 spans 9.148 to 10.637 MHz at typical, 9.092 to 10.541 MHz at slow_cold and 9.280 to 10.856 MHz at fast_hot over the same runs.
+
+The drawn core alone (signoff/pump_core.toml) gave SIGNOFF PASS in the same run: no DRC error in the kit's KLayout deck, an LVS match, and the following figures of its core testbench on the extracted netlist.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -64,13 +85,13 @@ The rows of the review cases (signoff/review_cases.toml) hold the fixes of doc/d
 | wake_tap_voltage (divider tap in sleep, VOUT at 2.6 V) | at most 1.5 V | 0.0092 V | 0.0122 V | 0.0051 V | schematic | ready_wake |
 | wake_divider_current (from VOUT in sleep) | at most 50 nA | 0.0007 nA | 0.00002 nA | 0.15 nA | schematic | ready_wake |
 
-Rows that are not met, or whose part is not built yet (model_agreement and the sequencer's bench, reset test and flow), stand in signoff/pending with their reasons.
+The records too long for CI use the model through `make model-records`: the output from 0 to 300 uA and 20 sleep and wake cycles at each corner, with the parameters of the model bench, in doc/model_records.md. At slow_cold the model's output falls below 1.95 V above about 200 uA.
 
 The shortest bench of each block was also run once at the crossings of the ranges, outside CI (`make crossings`). doc/crossings.md gives every figure. Two of its 11 crossings each lost one run to a stopped transient, which signoff/pending lists.
 
 ## 3. Set-up
 
-The project needs the `signoff` command, installed on the machine, together with ngspice, xschem, KLayout, Magic, netgen and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs the `signoff` command, installed on the machine, together with ngspice, xschem, KLayout, Magic, netgen, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenSTA, OpenROAD-flow-scripts in $FLOW_HOME and the IHP SG13G2 PDK under $PDK_ROOT. `make plots` also needs matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 The make targets are listed below.
 
@@ -80,42 +101,54 @@ The make targets are listed below.
 | `make layout` | draws pump_core into build/gds/pump_core.gds |
 | `make extract` | runs LVS on pump_core and writes its extracted netlist |
 | `make plot` | draws doc/pump_core_layout.png from the GDS |
+| `make flow` | takes the trim sequencer through the stock OpenROAD flow, times it at the slow and fast corners and writes build/trim_sequencer.spice |
+| `make sequencer` | runs the sequencer's testbench and reset test in Icarus |
 | `make pump` | runs the whole circuit at the typical corner, printing its figures |
+| `make records` | runs the model bench at the three corners into build/records |
+| `make model-records` | runs the model's load sweep and sleep-wake records from build/records into doc/model_records.md |
+| `make plots` | draws the datasheet's curves from build/records and the oscillator tables |
+| `make oscillator-codes` | sweeps all 32 codes of the transistor oscillator at each corner's process, 27 C and 1.2 V, into tests/cases/oscillator_codes_*.txt |
+| `make trim-search-case` | records the steps of one typical trim search in tests/cases/trim_search_typical.txt |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.md |
-| `make test` | runs exactly what CI runs: the measurement tests, `signoff run` on every configuration in signoff/, the bench wall times and the pending list |
+| `make test` | runs exactly what CI runs: the flow, the measurement tests, `signoff run` on every configuration in signoff/, the bench wall times and the pending list |
 
 `signoff sim signoff/fringepump.toml BENCH --corner typical` runs one bench at one corner while designing.
 
 ## 4. Benches
 
-The benches are plain ngspice decks in benches/, except the trim search, which is a command bench. Each whole-circuit bench starts from every node at 0 V (`uic`), trims the oscillator at 27 C and 1.2 V with the sequencer's search in one short transient with the supply up (benches/trim_search.ctl), and then runs at the corner from a cold start: VDD ramps from 0 over 1 us, EN rises at 1.2 us, and the figures read the last microsecond, 3 to 4 us after EN. The following table gives the CPU time of one run of each bench before the bench and core changes of this revision (schematic core, trim steps from a cold start) and in the CI run above, against the plan's target.
+The benches are plain ngspice decks in benches/, except the trim search, the model, the sequencer and the flow, which are command benches. Each whole-circuit bench starts from every node at 0 V (`uic`), trims the oscillator at 27 C and 1.2 V with the sequencer's search in one short transient with the supply up (benches/trim_search.ctl), and then runs at the corner from a cold start: VDD ramps from 0 over 1 us, EN rises at 1.2 us, and the figures read the last microsecond, 3 to 4 us after EN. The model bench trims once in a block run and runs the whole circuit once under its load staircase. The sequencer bench runs the RTL in Icarus, and the flow bench reads the reports that `make flow` wrote before sign-off and fails when they are missing or older than the RTL or the flow scripts. The following table gives the CPU time of one run of each bench (ngspice's analysis time where it reports one, otherwise the wall time of the run) in the CI run above, where the runs of three configurations shared eight cores, against the plan's target.
 
-| Bench | Configuration | Holds | Runs in CI | CPU per run before | CPU per run now | Target |
-|---|---|---|---|---|---|---|
-| pump | fringepump | whole circuit at full load | 6 | 677 s | 525 to 656 s | 5 min |
-| noload | fringepump | whole circuit with no DC load | 1 | 680 s | 533 s | 5 min |
-| powerdown | fringepump | whole circuit with EN low for 1 ms, with a copy of each leaf cell on its own ammeter | 1 | 8 s | 14 s | 2 min |
-| ready | fringepump, review_cases | ready_detector on a VOUT ramp that crosses each trip at 0.001 VDD/us | 60 and 60 | 2.4 s | 2.6 to 5 s | 10 s |
-| trim | fringepump | oscillator, divider and phase_generator | 120 | 56 s | 26 to 41 s | 30 s |
-| core | pump_core, review_cases | extracted pump_core alone at full load from a cold supply | 3 and 3 | 71 s | 160 to 200 s alone, about 400 s beside the macro | none |
-| ready_wake | review_cases | ready_detector through sleep and wake with VOUT charged | 3 | 3.9 s | 3 s | none |
+| Bench | Configuration | Holds | Runs in CI | Time per run | Target |
+|---|---|---|---|---|---|
+| pump | fringepump | whole circuit at full load | 6 | 462 to 515 s | 5 min |
+| noload | fringepump | whole circuit with no DC load | 1 | 573 s | 5 min |
+| model | fringepump | trim search (18 to 22 s), ready trips and one whole-circuit staircase (314 to 332 s) | 3 | 340 to 357 s | 6 min |
+| powerdown | fringepump | macro with the routed sequencer, EN low for 1 ms, with a copy of each analog leaf cell on its own ammeter | 1 | 157 s | 2 min |
+| ready | fringepump, review_cases | ready_detector on a VOUT ramp that crosses each trip at 0.001 VDD/us | 60 and 60 | 2.6 to 5 s | 10 s |
+| trim | fringepump | oscillator, divider and phase_generator | 120 | 26 to 39 s | 30 s |
+| sequencer | fringepump | trim sequencer RTL, testbench and reset test in Icarus | 1 | 0.6 s | none |
+| flow | fringepump | reads the flow's reports (`make flow`: about 2 min of wall time on 2 cores) | 1 | 0.1 s | none |
+| core | pump_core, review_cases | extracted pump_core alone at full load from a cold supply | 3 and 3 | 160 to 200 s alone, about 400 s beside the macro | none |
+| ready_wake | review_cases | ready_detector through sleep and wake with VOUT charged | 3 | 3 s alone | none |
 
-The whole-circuit runs took 260 to 275 CPU s on the schematic core (doc/notes/benches-run-time.md), within the 5 minute target. The extracted core raises them to 442 to 556 CPU s in a first CI run of this revision and 525 to 656 s in the run above, where eight runs shared eight cores, which stands in signoff/pending. The step cap of 0.2 ns stays, because the oscillator's PSP devices stall with "timestep too small" at random points with longer steps and the cap costs only about 11% (doc/notes/benches-timestep-stall.md). signoff queues runs in the order of the locked rows, so the single no-load run starts last. tests/run_all.sh therefore gives the macro seven cores and runs the other two configurations one after another on the eighth. In the CI run above the configuration fringepump took 1640 s of wall time, pump_core 621 s and review_cases 812 s, and .ci/run took about 28 minutes, against the 25 minutes of the plan in all. CI prints the wall time of every run from the run folders (tests/bench_times.py).
+The whole-circuit runs took 260 to 275 CPU s on the schematic core (doc/notes/benches-run-time.md), within the 5 minute target. The extracted core raises them to 462 to 573 s, which stands in signoff/pending. The step cap of 0.2 ns stays, because the oscillator's PSP devices stall with "timestep too small" at random points with longer steps and the cap costs only about 11% (doc/notes/benches-timestep-stall.md). The routed sequencer raises the power-down run from 14 s to 157 s, above its 2 minute target. signoff queues runs in the order of the locked rows, so the single no-load run starts last. tests/run_all.sh therefore gives the macro seven cores and runs the other two configurations one after another on the eighth. In the CI run above the configuration fringepump took 1657 s of wall time, pump_core 539 s and review_cases 834 s, and .ci/run took about 37 minutes with other work on the machine, against the 25 minutes of the plan. CI prints the wall time of every run from the run folders (tests/bench_times.py), which for a queued run includes its time in the queue.
 
-## 5. Layout
+## 5. Layout and planted faults
 
 pump_core measures 559.6 x 379.3 um. The two halves are mirror images about the centre line, each flying capacitor is a 3 x 3 array of 75 x 75 um cap_cmim units in one orientation, and a row of devices below the arrays holds the drivers beside their bottom plates, the switches in their own wells with their tie devices, and the boosters. doc/pump_core_layout.md describes the floorplan, the wells and the strap widths, and doc/pump_core_layout.png shows the drawn core. The extraction is capacitance only, and it lowers the slow_cold output at 1.08 V from 2.047 V on the schematic to 2.029 V.
 
-The planted faults are listed below, each with the check that catches it in the CI run above.
+The planted faults are listed below, each with the check that catches it. All four were caught in the CI run above.
 
-| Fault | Slip | Caught by |
-|---|---|---|
-| tests/faults/pwell_tap_via.patch | the p-well taps of the charge switches lose their Via1 | lvs of pump_core |
-| tests/faults/ready_offset_length.patch | the detector's offset segment RA drawn 1.350 um long for 13.50 um | row ready_threshold |
+| Fault | Kind | Slip | Caught by |
+|---|---|---|---|
+| tests/faults/pwell_tap_via.patch | layout | the p-well taps of the charge switches lose their Via1 | lvs of pump_core |
+| tests/faults/ready_offset_length.patch | circuit | the detector's offset segment RA drawn 1.350 um long for 13.50 um | row ready_threshold |
+| tests/faults/ready_divider_unit_width.patch | circuit, moves a figure of the model | unit RO6 of the VOUT divider drawn at twice the unit width, so the rising trip that the model takes from the ready bench falls from about 1.82 to about 1.70 VDD | row ready_threshold |
+| tests/faults/sequencer_short_window.patch | logic | the count window closes after 15 reference cycles instead of 16 | row sequencer_bench |
 
 ## 6. Open items
 
-signoff/pending lists every row that is not met and every part of the specification that is not built yet, each with its reason, and CI prints it whole. The real-number model, the trim sequencer with its flow, the datasheet, the fault that moves a figure of the model and the logic fault are not built yet.
+signoff/pending lists every row that is not met and every part of the specification that is not built yet, each with its reason, and CI prints it whole. What remains are design risks and misses: the whole-circuit CPU time, the efficiency stretch on the extracted core, the switch resistance against its budget, the well forward bias in the first cycles, unmodelled well junctions and two crossings runs lost to stopped transients.
 
 ## 7. Design notes
 
