@@ -216,8 +216,8 @@ C {devices/lab_pin.sym} 660 90 0 0 {name=l19 lab=EN}
 
 T {trip offset and hysteresis} 1860 130 0 0 0.3 0.3 {}
 N 1680 60 1800 60 {lab=tapr}
-C {sg13g2_pr/rhigh.sym} 1800 160 0 1 {name=RH w=1.4e-6 l=3.05e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 1800 260 0 1 {name=RA w=1.4e-6 l=13.50e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1800 520 0 1 {name=RR4 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1800 600 0 1 {name=RR5 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1800 60 1800 130 {lab=tapr}
 C {devices/lab_wire.sym} 1800 110 0 1 {name=l20 lab=tapr}
 N 1800 190 1800 210 {lab=taprl}
@@ -226,8 +226,8 @@ C {devices/lab_wire.sym} 1800 210 0 1 {name=l21 lab=taprl}
 T {1.05% of a unit, 0.019 VDD of hysteresis} 1420 150 0 0 0.2 0.2 {}
 T {4.52% of a unit, falling trip at 1.804 VDD;
 twice the unit width to keep its mismatch small} 1360 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 320 0 1 {name=MLO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2220 320 0 1 {name=MHI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1900 520 0 0 {name=RR6 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1900 600 0 0 {name=RR7 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1800 210 1980 210 {lab=taprl}
 N 1980 210 1980 290 {lab=taprl}
 N 1800 60 2200 60 {lab=tapr}
@@ -252,10 +252,10 @@ T {as MHI} 1900 430 0 0 0.2 0.2 {}
 N 1800 290 1800 380 {lab=nra}
 C {devices/lab_wire.sym} 1800 340 0 1 {name=l26 lab=nra}
 
-C {sg13g2_pr/rhigh.sym} 1800 520 0 1 {name=RR4 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 1800 600 0 1 {name=RR5 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 1900 520 0 0 {name=RR6 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 1900 600 0 0 {name=RR7 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1800 160 0 1 {name=RH w=1.4e-6 l=3.05e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1800 260 0 1 {name=RA w=1.4e-6 l=13.50e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 320 0 1 {name=MHI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 320 0 1 {name=MLO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1800 550 1800 570 {lab=nrb1}
 C {devices/lab_wire.sym} 1800 570 0 1 {name=l27 lab=nrb1}
 N 1900 550 1900 570 {lab=nrb2}
@@ -271,9 +271,9 @@ N 1800 380 1800 460 {lab=nra}
 T {bottom unit as two by two units, as RO7 to RO10} 1700 700 0 0 0.2 0.2 {}
 
 T {bias mirror} 2700 -510 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 -360 0 0 {name=MT l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -360 0 1 {name=MB l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2740 -360 0 0 {name=MBOFF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 -360 0 0 {name=MT l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3140 -360 3140 -390 {lab=VDD}
 N 3140 -390 3140 -420 {lab=VDD}
 N 2940 -360 2940 -390 {lab=VDD}
@@ -486,8 +486,8 @@ T {minimum} 5240 70 0 0 0.2 0.2 {}
 T {ready gate, NOR of cout and notarm} 4420 190 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 300 0 0 {name=MGP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 440 0 0 {name=MGP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 600 0 0 {name=MGN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4720 600 0 0 {name=MGN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 600 0 0 {name=MGN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4520 300 4520 270 {lab=VDD}
 N 4520 270 4520 240 {lab=VDD}
 N 4520 240 4620 240 {lab=VDD}
