@@ -624,86 +624,32 @@ N -1630 200 -1400 200 {lab=VDD}
 N -1400 200 -1390 200 {lab=VDD}
 N -1700 440 -1640 440 {lab=VSS}
 N -1640 440 -1630 440 {lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} -540 -1330 2 1 {name=Mtransfer1
-l=0.4u
-w=160u
-ng=20
+C {sg13g2_pr/sg13_lv_pmos.sym} -1660 260 0 0 {name=Menable_p
+l=0.13u
+w=3u
+ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -580 -1330 0 0 {name=l1 sig_type=std_logic lab=GP1}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -1330 0 1 {name=Mnwell1_out
-l=0.4u
-w=4u
+C {sg13g2_pr/sg13_lv_nmos.sym} -1660 380 0 0 {name=Menable_n
+l=0.13u
+w=1u
 ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -1230 2 0 {name=Mnwell1_top
+C {sg13g2_pr/sg13_hv_pmos.sym} -1420 260 0 0 {name=Mheader
 l=0.4u
-w=4u
-ng=1
+w=800u
+ng=80
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {devices/lab_wire.sym} -350 -1280 0 0 {name=l2 sig_type=std_logic lab=NWELL1}
-C {sg13g2_pr/sg13_hv_nmos.sym} -540 -1090 2 1 {name=Mcharge1
-l=0.45u
-w=48u
-ng=8
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -580 -1090 0 0 {name=l3 sig_type=std_logic lab=GN1}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 -1090 2 0 {name=Mpwell1_top
-l=0.45u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 -990 0 1 {name=Mpwell1_vdd
-l=0.45u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_wire.sym} -350 -1040 0 0 {name=l4 sig_type=std_logic lab=PWELL1}
-C {devices/lab_pin.sym} -560 -920 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} -1180 -1130 0 0 {name=Cfly1_1 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -980 -1130 0 0 {name=Cfly1_2 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -780 -1130 0 0 {name=Cfly1_3 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -1180 -990 0 0 {name=Cfly1_4 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -980 -990 0 0 {name=Cfly1_5 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -780 -990 0 0 {name=Cfly1_6 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -1180 -850 0 0 {name=Cfly1_7 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -980 -850 0 0 {name=Cfly1_8 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -780 -850 0 0 {name=Cfly1_9 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {devices/lab_wire.sym} -600 -1160 0 0 {name=l6 sig_type=std_logic lab=TOP1}
-C {devices/lab_wire.sym} -1290 -960 0 0 {name=l7 sig_type=std_logic lab=BOTTOM1}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1460 -1020 0 0 {name=Mdrive1_p
-l=0.13u
-w=60u
-ng=12
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1460 -900 0 0 {name=Mdrive1_n
-l=0.13u
-w=20u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1660 -1020 0 0 {name=Mpre1_p
 l=0.13u
 w=6u
@@ -712,6 +658,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
+C {devices/lab_pin.sym} -580 -1090 0 0 {name=l3 sig_type=std_logic lab=GN1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1660 -900 0 0 {name=Mpre1_n
 l=0.13u
 w=2u
@@ -720,76 +667,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_wire.sym} -1530 -960 0 0 {name=l8 sig_type=std_logic lab=P1B}
-C {devices/lab_pin.sym} -1390 -1080 0 1 {name=l9 sig_type=std_logic lab=VRAIL}
-C {devices/lab_pin.sym} -1680 -1080 0 0 {name=l10 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1680 -840 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -1760 -960 0 0 {name=l12 sig_type=std_logic lab=P1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 540 -1330 2 0 {name=Mtransfer2
-l=0.4u
-w=160u
-ng=20
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 -1330 0 1 {name=l13 sig_type=std_logic lab=GP2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -1330 0 0 {name=Mnwell2_out
-l=0.4u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -1230 2 1 {name=Mnwell2_top
-l=0.4u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_wire.sym} 350 -1280 0 1 {name=l14 sig_type=std_logic lab=NWELL2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 -1090 2 0 {name=Mcharge2
-l=0.45u
-w=48u
-ng=8
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 -1090 0 1 {name=l15 sig_type=std_logic lab=GN2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -1090 2 1 {name=Mpwell2_top
-l=0.45u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -990 0 0 {name=Mpwell2_vdd
-l=0.45u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_wire.sym} 350 -1040 0 1 {name=l16 sig_type=std_logic lab=PWELL2}
-C {devices/lab_pin.sym} 560 -920 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1180 -1130 0 1 {name=Cfly2_1 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 980 -1130 0 1 {name=Cfly2_2 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 780 -1130 0 1 {name=Cfly2_3 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1180 -990 0 1 {name=Cfly2_4 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 980 -990 0 1 {name=Cfly2_5 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 780 -990 0 1 {name=Cfly2_6 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1180 -850 0 1 {name=Cfly2_7 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 980 -850 0 1 {name=Cfly2_8 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 780 -850 0 1 {name=Cfly2_9 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-C {devices/lab_wire.sym} 600 -1160 0 1 {name=l18 sig_type=std_logic lab=TOP2}
-C {devices/lab_wire.sym} 1290 -960 0 1 {name=l19 sig_type=std_logic lab=BOTTOM2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -1020 0 1 {name=Mdrive2_p
+C {sg13g2_pr/sg13_lv_pmos.sym} -1460 -1020 0 0 {name=Mdrive1_p
 l=0.13u
 w=60u
 ng=12
@@ -797,7 +675,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -900 0 1 {name=Mdrive2_n
+C {devices/lab_wire.sym} -350 -1040 0 0 {name=l4 sig_type=std_logic lab=PWELL1}
+C {devices/lab_pin.sym} -560 -920 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1460 -900 0 0 {name=Mdrive1_n
 l=0.13u
 w=20u
 ng=4
@@ -821,171 +701,158 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -1020 0 1 {name=Mdrive2_p
+l=0.13u
+w=60u
+ng=12
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -900 0 1 {name=Mdrive2_n
+l=0.13u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} -1180 -1130 0 0 {name=Cfly1_1 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -980 -1130 0 0 {name=Cfly1_2 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -780 -1130 0 0 {name=Cfly1_3 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1180 -990 0 0 {name=Cfly1_4 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {devices/lab_wire.sym} -600 -1160 0 0 {name=l6 sig_type=std_logic lab=TOP1}
+C {devices/lab_wire.sym} -1290 -960 0 0 {name=l7 sig_type=std_logic lab=BOTTOM1}
+C {sg13g2_pr/cap_cmim.sym} -980 -990 0 0 {name=Cfly1_5 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -780 -990 0 0 {name=Cfly1_6 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1180 -850 0 0 {name=Cfly1_7 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -980 -850 0 0 {name=Cfly1_8 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {devices/lab_wire.sym} -1530 -960 0 0 {name=l8 sig_type=std_logic lab=P1B}
+C {devices/lab_pin.sym} -1390 -1080 0 1 {name=l9 sig_type=std_logic lab=VRAIL}
+C {devices/lab_pin.sym} -1680 -1080 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1680 -840 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1760 -960 0 0 {name=l12 sig_type=std_logic lab=P1}
+C {sg13g2_pr/cap_cmim.sym} -780 -850 0 0 {name=Cfly1_9 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -1330 0 1 {name=l13 sig_type=std_logic lab=GP2}
+C {sg13g2_pr/cap_cmim.sym} 1180 -1130 0 1 {name=Cfly2_1 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 -1130 0 1 {name=Cfly2_2 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {devices/lab_wire.sym} 350 -1280 0 1 {name=l14 sig_type=std_logic lab=NWELL2}
+C {sg13g2_pr/cap_cmim.sym} 780 -1130 0 1 {name=Cfly2_3 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -1090 0 1 {name=l15 sig_type=std_logic lab=GN2}
+C {sg13g2_pr/cap_cmim.sym} 1180 -990 0 1 {name=Cfly2_4 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 -990 0 1 {name=Cfly2_5 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {devices/lab_wire.sym} 350 -1040 0 1 {name=l16 sig_type=std_logic lab=PWELL2}
+C {devices/lab_pin.sym} 560 -920 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 780 -990 0 1 {name=Cfly2_6 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1180 -850 0 1 {name=Cfly2_7 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 -850 0 1 {name=Cfly2_8 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 -850 0 1 {name=Cfly2_9 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -540 -1090 2 1 {name=Mcharge1
+l=0.45u
+w=48u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -1090 2 0 {name=Mpwell1_top
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -990 0 1 {name=Mpwell1_vdd
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 -1090 2 0 {name=Mcharge2
+l=0.45u
+w=48u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -1090 2 1 {name=Mpwell2_top
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 600 -1160 0 1 {name=l18 sig_type=std_logic lab=TOP2}
+C {devices/lab_wire.sym} 1290 -960 0 1 {name=l19 sig_type=std_logic lab=BOTTOM2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -990 0 0 {name=Mpwell2_vdd
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} -540 -1330 2 1 {name=Mtransfer1
+l=0.4u
+w=160u
+ng=20
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -1230 2 0 {name=Mnwell1_top
+l=0.4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -1330 0 1 {name=Mnwell1_out
+l=0.4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
 C {devices/lab_wire.sym} 1530 -960 0 1 {name=l20 sig_type=std_logic lab=P2B}
 C {devices/lab_pin.sym} 1390 -1080 0 0 {name=l21 sig_type=std_logic lab=VRAIL}
 C {devices/lab_pin.sym} 1680 -1080 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1680 -840 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1760 -960 0 1 {name=l24 sig_type=std_logic lab=P2}
 C {devices/lab_wire.sym} 20 -1400 0 0 {name=l25 sig_type=std_logic lab=VOUT}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 -520 0 1 {name=Mclampn1
-l=0.45u
-w=1u
-ng=1
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 -1330 2 0 {name=Mtransfer2
+l=0.4u
+w=160u
+ng=20
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -220 -470 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} -320 -520 2 1 {name=Mprechn1
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -1230 2 1 {name=Mnwell2_top
 l=0.4u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -340 -440 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} -560 -520 0 0 {name=Mprechn1_p
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -1330 0 0 {name=Mnwell2_out
 l=0.4u
-w=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} -560 -400 0 0 {name=Mprechn1_n
-l=0.45u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -580 -320 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -660 -460 0 0 {name=l29 sig_type=std_logic lab=ENB}
-C {devices/lab_wire.sym} -380 -460 0 0 {name=l30 sig_type=std_logic lab=PRE1}
-C {sg13g2_pr/cap_cmim.sym} -780 -520 0 0 {name=Cboostn1 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -820 -440 0 0 {name=l31 sig_type=std_logic lab=S2N}
-C {devices/lab_pin.sym} -820 -600 0 0 {name=l32 sig_type=std_logic lab=GN1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -520 0 0 {name=Mclampn2
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -470 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 -520 2 0 {name=Mprechn2
-l=0.4u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 340 -440 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 -520 0 1 {name=Mprechn2_p
-l=0.4u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 -400 0 1 {name=Mprechn2_n
-l=0.45u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 -320 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 660 -460 0 1 {name=l36 sig_type=std_logic lab=ENB}
-C {devices/lab_wire.sym} 380 -460 0 1 {name=l37 sig_type=std_logic lab=PRE2}
-C {sg13g2_pr/cap_cmim.sym} 780 -520 0 1 {name=Cboostn2 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -440 0 1 {name=l38 sig_type=std_logic lab=S1N}
-C {devices/lab_pin.sym} 820 -600 0 1 {name=l39 sig_type=std_logic lab=GN2}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 20 0 1 {name=Mclampp1
-l=0.4u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} -320 20 0 0 {name=Mprechp1
-l=0.4u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -400 20 0 0 {name=l40 sig_type=std_logic lab=ENH}
-C {sg13g2_pr/cap_cmim.sym} -540 150 0 0 {name=Cboostp1 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -580 210 0 0 {name=l41 sig_type=std_logic lab=S1P}
-C {devices/lab_pin.sym} -620 100 0 0 {name=l42 sig_type=std_logic lab=GP1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 20 0 0 {name=Mclampp2
-l=0.4u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 20 0 1 {name=Mprechp2
-l=0.4u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 400 20 0 1 {name=l43 sig_type=std_logic lab=ENH}
-C {sg13g2_pr/cap_cmim.sym} 540 150 0 1 {name=Cboostp2 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 580 210 0 1 {name=l44 sig_type=std_logic lab=S2P}
-C {devices/lab_pin.sym} 620 100 0 1 {name=l45 sig_type=std_logic lab=GP2}
-C {devices/lab_wire.sym} 20 -60 0 0 {name=l46 sig_type=std_logic lab=VMAX}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -40 0 1 {name=Mshift3
-l=0.4u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -40 0 0 {name=Mshift4
-l=0.4u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 100 0 0 {name=Mshift2
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1540 100 0 1 {name=Mshift1
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1200 100 0 0 {name=l47 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1600 100 0 1 {name=l48 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1240 -120 0 0 {name=l49 sig_type=std_logic lab=VMAX}
-C {devices/lab_pin.sym} 1240 180 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 50 0 0 {name=l51 sig_type=std_logic lab=ENH}
-C {devices/lab_wire.sym} 1500 10 0 0 {name=l52 sig_type=std_logic lab=ENHB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -480 0 1 {name=Mmax_vdd
 l=0.4u
 w=2u
@@ -994,6 +861,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+C {devices/lab_pin.sym} -580 -320 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -660 -460 0 0 {name=l29 sig_type=std_logic lab=ENB}
+C {devices/lab_wire.sym} -380 -460 0 0 {name=l30 sig_type=std_logic lab=PRE1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -480 0 0 {name=Mmax_out
 l=0.4u
 w=2u
@@ -1002,11 +872,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -560 0 0 {name=l53 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 -560 0 1 {name=l54 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1220 -400 0 0 {name=l55 sig_type=std_logic lab=VMAX}
+C {devices/lab_pin.sym} -820 -440 0 0 {name=l31 sig_type=std_logic lab=S2N}
+C {devices/lab_pin.sym} -820 -600 0 0 {name=l32 sig_type=std_logic lab=GN1}
 C {sg13g2_pr/cap_cmim.sym} 1660 -370 0 0 {name=Cmax model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -320 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 -470 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1700 -520 0 0 {name=Mwindow1a_p
 l=0.13u
 w=1u
@@ -1015,6 +884,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
+C {devices/lab_pin.sym} 340 -440 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1700 -400 0 0 {name=Mwindow1a_n
 l=0.13u
 w=0.5u
@@ -1031,6 +901,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
+C {devices/lab_pin.sym} 580 -320 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 660 -460 0 1 {name=l36 sig_type=std_logic lab=ENB}
+C {devices/lab_wire.sym} 380 -460 0 1 {name=l37 sig_type=std_logic lab=PRE2}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1480 -400 0 0 {name=Mwindow1b_n
 l=0.13u
 w=1u
@@ -1039,6 +912,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+C {devices/lab_pin.sym} 820 -440 0 1 {name=l38 sig_type=std_logic lab=S1N}
+C {devices/lab_pin.sym} 820 -600 0 1 {name=l39 sig_type=std_logic lab=GN2}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1260 -520 0 0 {name=Mwindow1c_p
 l=0.13u
 w=4u
@@ -1055,12 +930,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1800 -460 0 0 {name=l57 sig_type=std_logic lab=S1}
-C {devices/lab_wire.sym} -1550 -460 0 0 {name=l58 sig_type=std_logic lab=S1B}
-C {devices/lab_wire.sym} -1330 -460 0 0 {name=l59 sig_type=std_logic lab=S1N}
-C {devices/lab_pin.sym} -1180 -460 0 1 {name=l60 sig_type=std_logic lab=S1P}
-C {devices/lab_pin.sym} -1740 -580 0 0 {name=l61 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1740 -340 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -400 20 0 0 {name=l40 sig_type=std_logic lab=ENH}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1700 -190 0 0 {name=Mwindow2a_p
 l=0.13u
 w=1u
@@ -1069,6 +939,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
+C {devices/lab_pin.sym} -580 210 0 0 {name=l41 sig_type=std_logic lab=S1P}
+C {devices/lab_pin.sym} -620 100 0 0 {name=l42 sig_type=std_logic lab=GP1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1700 -70 0 0 {name=Mwindow2a_n
 l=0.13u
 w=0.5u
@@ -1085,6 +957,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
+C {devices/lab_pin.sym} 400 20 0 1 {name=l43 sig_type=std_logic lab=ENH}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1480 -70 0 0 {name=Mwindow2b_n
 l=0.13u
 w=1u
@@ -1093,6 +966,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+C {devices/lab_pin.sym} 580 210 0 1 {name=l44 sig_type=std_logic lab=S2P}
+C {devices/lab_pin.sym} 620 100 0 1 {name=l45 sig_type=std_logic lab=GP2}
+C {devices/lab_wire.sym} 20 -60 0 0 {name=l46 sig_type=std_logic lab=VMAX}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1260 -190 0 0 {name=Mwindow2c_p
 l=0.13u
 w=4u
@@ -1109,35 +985,159 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/cap_cmim.sym} 780 -520 0 1 {name=Cboostn2 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -780 -520 0 0 {name=Cboostn1 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 100 0 0 {name=l47 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1600 100 0 1 {name=l48 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1240 -120 0 0 {name=l49 sig_type=std_logic lab=VMAX}
+C {devices/lab_pin.sym} 1240 180 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 50 0 0 {name=l51 sig_type=std_logic lab=ENH}
+C {devices/lab_wire.sym} 1500 10 0 0 {name=l52 sig_type=std_logic lab=ENHB}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 -520 0 1 {name=Mclampn1
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -520 0 0 {name=Mclampn2
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -560 0 0 {name=l53 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 -560 0 1 {name=l54 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1220 -400 0 0 {name=l55 sig_type=std_logic lab=VMAX}
+C {sg13g2_pr/sg13_hv_pmos.sym} -320 -520 2 1 {name=Mprechn1
+l=0.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 -320 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -560 -520 0 0 {name=Mprechn1_p
+l=0.4u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} -560 -400 0 0 {name=Mprechn1_n
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 -520 2 0 {name=Mprechn2
+l=0.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -520 0 1 {name=Mprechn2_p
+l=0.4u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 -400 0 1 {name=Mprechn2_n
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} -540 150 0 0 {name=Cboostp1 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -1800 -460 0 0 {name=l57 sig_type=std_logic lab=S1}
+C {devices/lab_wire.sym} -1550 -460 0 0 {name=l58 sig_type=std_logic lab=S1B}
+C {devices/lab_wire.sym} -1330 -460 0 0 {name=l59 sig_type=std_logic lab=S1N}
+C {devices/lab_pin.sym} -1180 -460 0 1 {name=l60 sig_type=std_logic lab=S1P}
+C {devices/lab_pin.sym} -1740 -580 0 0 {name=l61 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1740 -340 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 540 150 0 1 {name=Cboostp2 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 20 0 1 {name=Mclampp1
+l=0.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 20 0 0 {name=Mclampp2
+l=0.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} -320 20 0 0 {name=Mprechp1
+l=0.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 20 0 1 {name=Mprechp2
+l=0.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -40 0 1 {name=Mshift3
+l=0.4u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
 C {devices/lab_pin.sym} -1800 -130 0 0 {name=l63 sig_type=std_logic lab=S2}
 C {devices/lab_wire.sym} -1550 -130 0 0 {name=l64 sig_type=std_logic lab=S2B}
 C {devices/lab_wire.sym} -1330 -130 0 0 {name=l65 sig_type=std_logic lab=S2N}
 C {devices/lab_pin.sym} -1180 -130 0 1 {name=l66 sig_type=std_logic lab=S2P}
 C {devices/lab_pin.sym} -1740 -250 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1740 -10 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1660 260 0 0 {name=Menable_p
-l=0.13u
-w=3u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -40 0 0 {name=Mshift4
+l=0.4u
+w=0.3u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} -1660 380 0 0 {name=Menable_n
-l=0.13u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 100 0 0 {name=Mshift2
+l=0.45u
 w=1u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -1760 320 0 0 {name=l69 sig_type=std_logic lab=EN}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1420 260 0 0 {name=Mheader
-l=0.4u
-w=800u
-ng=80
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 100 0 1 {name=Mshift1
+l=0.45u
+w=1u
+ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {devices/lab_wire.sym} -1490 320 0 0 {name=l70 sig_type=std_logic lab=ENB}
