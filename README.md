@@ -29,7 +29,7 @@ The leaf cells are xschem schematics in xschem/, one cell a file, drawn with wir
 
 ## 2. Results
 
-Every figure below comes from one run of .ci/run on a fresh clone of commit 8f394f8 (`signoff run` on signoff/fringepump.toml, signoff/review_cases.toml and signoff/pump_core.toml, each SIGNOFF PASS). The same figures come from `signoff sim signoff/fringepump.toml BENCH --corner CORNER`, which runs the same decks with the same seeds. The whole-circuit benches hold pump_core as its extracted layout with pump_wells beside it and every other block as its schematic, so their figures are marked "extracted core". The later commits of this revision redraw the schematics and leave every netlist unchanged apart from instance order.
+Every figure below comes from one run of .ci/run on a fresh clone of commit 8f394f8 (`signoff run` on signoff/fringepump.toml, signoff/review_cases.toml and signoff/pump_core.toml, each SIGNOFF PASS). The same figures come from `signoff sim signoff/fringepump.toml BENCH --corner CORNER`, which runs the same decks with the same seeds. The whole-circuit benches hold pump_core as its extracted layout with pump_wells beside it and every other block as its schematic, so their figures are marked "extracted core". The later commits of this revision redraw the schematics with wires and leave every netlist unchanged byte for byte, and the final CI run of the revision gave the same figures.
 
 The binding rows of the specification are given first, at each corner where the locked limits hold them.
 

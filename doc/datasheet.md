@@ -187,7 +187,7 @@ The records that are too long for CI (the output from 0 to 300 uA and 20 sleep a
 
 ## 12. Runs and what was not run
 
-Every figure of sections 5, 9 and 11 comes from one run of .ci/run on a fresh clone of commit 8f394f8 (`signoff run` on signoff/fringepump.toml, signoff/pump_core.toml and signoff/review_cases.toml, each SIGNOFF PASS). The cell count, die size and setup slacks come from the same run's flow reports. The curves of section 6 come from `make records`, `make model-records` and `make oscillator-codes` on the same sources, and the model bench gave the same figures there as in CI. The later commits of this revision redraw the xschem schematics and leave every netlist unchanged apart from instance order.
+Every figure of sections 5, 9 and 11 comes from one run of .ci/run on a fresh clone of commit 8f394f8 (`signoff run` on signoff/fringepump.toml, signoff/pump_core.toml and signoff/review_cases.toml, each SIGNOFF PASS). The cell count, die size and setup slacks come from the same run's flow reports. The curves of section 6 come from `make records`, `make model-records` and `make oscillator-codes` on the same sources, and the model bench gave the same figures there as in CI. The later commits of this revision redraw the xschem schematics with wires and leave every netlist unchanged byte for byte, and the final CI run of the revision gave the same figures.
 
 The following were not run, and no figure in this datasheet rests on them.
 
