@@ -7,6 +7,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import trim  # noqa: E402
+
 CODES = 32
 TARGET_MHZ = 10.0
 TABLE = "oscillator_codes.txt"
@@ -16,10 +19,10 @@ STEP = re.compile(r"^oscillator code (\S+): (\S+) MHz\s*$")
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-# The circuit and its loads are those of the trim bench. One transient steps
-# the code from 0 to 31 with the oscillator running, at 27 C and 1.2 V as in
-# the trim search. Each code is read over one whole period of CLK once
-# trim_settle has passed, as the search reads it.
+# The circuit and its loads are the trim bench's own (trim.CLOCK_CHAIN). One
+# transient steps the code from 0 to 31 with the oscillator running, at 27 C
+# and 1.2 V as in the trim search. Each code is read over one whole period of
+# CLK once trim_settle has passed, as the search reads it.
 DECK = """* oscillator codes bench: oscillator, divider and phase generator
 .include {header}
 .include {netlist}
@@ -32,38 +35,7 @@ vdelta vdd     vdd_set dc {{1.2 - vdd}}
 ven_drive en_drive 0 pwl(0 0 10n 0 11n 1.2)
 ren       en_drive en 1k
 
-* reference current, off until enable, 10 Mohm and 0.1 pF beside it
-ibias vdd ibias pwl(0 0 10n 0 11n 5u)
-rbias vdd ibias 10meg
-cbias vdd ibias 0.1p
-
-* code
-vcode0 code0 0 dc 0
-vcode1 code1 0 dc 0
-vcode2 code2 0 dc 0
-vcode3 code3 0 dc 0
-vcode4 code4 0 dc 0
-rcode0 code0 trim0 1k
-rcode1 code1 trim1 1k
-rcode2 code2 trim2 1k
-rcode3 code3 trim3 1k
-rcode4 code4 trim4 1k
-
-* clock chain
-xosc   vdd 0 en ibias trim0 trim1 trim2 trim3 trim4 clk iready oscillator
-xdiv   vdd 0 en clk q qb divider
-xphase vdd 0 en q qb p1 p2 s1 s2 phase_generator
-
-* loads: ready detector tail, core drivers of about 20 fF, wire loads
-xready iready iready vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
-xp1    p1  0 cap_cmim w=3.65u l=3.65u
-xp2    p2  0 cap_cmim w=3.65u l=3.65u
-xs1    s1  0 cap_cmim w=3.65u l=3.65u
-xs2    s2  0 cap_cmim w=3.65u l=3.65u
-xwclk  clk 0 cparasitic c=8f
-xwq    q   0 cparasitic c=5f
-xwqb   qb  0 cparasitic c=5f
-
+""" + trim.CLOCK_CHAIN + """
 .control
 set trim_scripts = "{root}/benches"
 set trim_probe = "v(clk)"

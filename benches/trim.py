@@ -18,20 +18,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # is set with the oscillator running and read after trim_settle. Each window
 # closes on the second rising edge of the probe. The search reads one period of
 # CLK, and the corner run one period of Q, from which the figures come.
-DECK = """* trim bench: oscillator, divider and phase generator
-.include {header}
-.include {netlist}
-.csparam vdd_corner = {{vdd}}
-
-* supply, with the trim search's offset
-vsup       vdd_set 0       dc {{vdd}}
-vtrimdelta vdd     vdd_set dc 0
-
-* enable through 1 kohm with a 1 ns edge, at the corner's supply
-ven_drive en_drive 0 pwl(0 0 10n 0 11n {{vdd}})
-ren       en_drive en 1k
-
-* reference current, off until enable, 10 Mohm and 0.1 pF beside it
+# CLOCK_CHAIN is the circuit with its loads, which the oscillator sweep shares.
+CLOCK_CHAIN = """* reference current, off until enable, 10 Mohm and 0.1 pF beside it
 ibias vdd ibias pwl(0 0 10n 0 11n 5u)
 rbias vdd ibias 10meg
 cbias vdd ibias 0.1p
@@ -62,7 +50,22 @@ xs2    s2  0 cap_cmim w=3.65u l=3.65u
 xwclk  clk 0 cparasitic c=8f
 xwq    q   0 cparasitic c=5f
 xwqb   qb  0 cparasitic c=5f
+"""
 
+DECK = """* trim bench: oscillator, divider and phase generator
+.include {header}
+.include {netlist}
+.csparam vdd_corner = {{vdd}}
+
+* supply, with the trim search's offset
+vsup       vdd_set 0       dc {{vdd}}
+vtrimdelta vdd     vdd_set dc 0
+
+* enable through 1 kohm with a 1 ns edge, at the corner's supply
+ven_drive en_drive 0 pwl(0 0 10n 0 11n {{vdd}})
+ren       en_drive en 1k
+
+""" + CLOCK_CHAIN + """
 .control
 set wr_singlescale
 set wr_vecnames
