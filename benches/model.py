@@ -226,22 +226,39 @@ def need(figures, name, run):
     return figures[name]
 
 
-def run_model(folder, root, parameters):
-    binary = os.path.join(folder, "staircase.vvp")
+def run_icarus(folder, testbench, parameters, plusargs=(), log=None):
+    """Output of the model under one of its testbenches, with the given parameters.
+
+    The testbench's module is named as its file. A failed compile or run raises
+    RuntimeError, after the run's output has gone to log where one is given.
+    """
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    top = os.path.splitext(os.path.basename(testbench))[0]
+    binary = os.path.join(folder, f"{top}.vvp")
     command = ["iverilog", "-g2012", "-o", binary]
-    command += [f"-Pstaircase_tb.{name}={value!r}" for name, value in parameters.items()]
-    command += [os.path.join(root, "model", "fringepump_model.sv"),
-                os.path.join(root, "model", "staircase_tb.sv")]
+    command += [f"-P{top}.{name}={value!r}" for name, value in parameters.items()]
+    command += [os.path.join(root, "model", "fringepump_model.sv"), testbench]
     compiled = subprocess.run(command, capture_output=True, text=True)
     if compiled.returncode != 0:
-        sys.exit(f"model: iverilog failed\n{compiled.stdout}{compiled.stderr}")
-    result = subprocess.run(["vvp", "-n", binary], cwd=folder,
+        raise RuntimeError(f"iverilog failed\n{compiled.stdout}{compiled.stderr}")
+    result = subprocess.run(["vvp", "-n", binary, *plusargs], cwd=folder,
                             capture_output=True, text=True)
-    with open(os.path.join(folder, "staircase_model.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
+    if log:
+        with open(log, "w") as handle:
+            handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
-        sys.exit(f"model: vvp failed, see {folder}/staircase_model.log")
-    return trim.figures_of(result.stdout)
+        raise RuntimeError(f"vvp failed, see {log}" if log else
+                           f"vvp failed\n{result.stdout}{result.stderr}")
+    return result.stdout
+
+
+def run_model(folder, root, parameters):
+    try:
+        output = run_icarus(folder, os.path.join(root, "model", "staircase_tb.sv"), parameters,
+                            log=os.path.join(folder, "staircase_model.log"))
+    except RuntimeError as error:
+        sys.exit(f"model: {error}")
+    return trim.figures_of(output)
 
 
 def main():

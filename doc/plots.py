@@ -3,7 +3,6 @@
 # plots.py: typical curves of the datasheet
 # ------------------------------------------------------------------------------
 import os
-import subprocess
 import sys
 import tempfile
 
@@ -53,16 +52,10 @@ def code_table(corner):
 
 
 def model_trace(parameters, folder):
-    binary = os.path.join(folder, "trace.vvp")
-    command = ["iverilog", "-g2012", "-o", binary]
-    command += [f"-Pstaircase_tb.{name}={value!r}" for name, value in parameters.items()]
-    command += [os.path.join(ROOT, "model", "fringepump_model.sv"),
-                os.path.join(ROOT, "model", "staircase_tb.sv")]
-    subprocess.run(command, check=True)
-    result = subprocess.run(["vvp", "-n", binary, "+trace"], capture_output=True, text=True,
-                            check=True)
+    output = model.run_icarus(folder, os.path.join(ROOT, "model", "staircase_tb.sv"), parameters,
+                              plusargs=("+trace",))
     times, vout, ready = [], [], []
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         if line.startswith("trace "):
             _, t, v, r = line.split()
             times.append(float(t))

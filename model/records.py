@@ -4,11 +4,14 @@
 # ------------------------------------------------------------------------------
 import os
 import re
-import subprocess
 import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import model  # noqa: E402
+
 CORNERS = ("typical", "slow_cold", "fast_hot")
 MODEL_PARAMETERS = ("V0_V", "ROUT_OHM", "T0_S", "T_READY_S", "RIPPLE_V", "IRIPPLE_A",
                     "FSW_HZ", "RISE_RATIO", "FALL_RATIO", "VDD_V")
@@ -79,14 +82,8 @@ def parse_records(text):
 # Run
 # ------------------------------------------------------------------------------
 def run_records(parameters, folder):
-    binary = os.path.join(folder, "records.vvp")
-    command = ["iverilog", "-g2012", "-o", binary]
-    command += [f"-Precords_tb.{name}={value!r}" for name, value in parameters.items()]
-    command += [os.path.join(ROOT, "model", "fringepump_model.sv"),
-                os.path.join(ROOT, "model", "records_tb.sv")]
-    subprocess.run(command, check=True)
-    result = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, check=True)
-    return parse_records(result.stdout)
+    output = model.run_icarus(folder, os.path.join(ROOT, "model", "records_tb.sv"), parameters)
+    return parse_records(output)
 
 
 def main():
