@@ -91,17 +91,24 @@ sequencer:
 RECORD_CORNERS ?= typical slow_cold fast_hot
 RECORDS_OUT    ?= build/records
 
+# A corner whose run fails fails the target, after every log has been printed.
 records: netlists layout
 	@mkdir -p $(RECORDS_OUT)
+	pids=""; \
 	for corner in $(RECORD_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner --out $(RECORDS_OUT)/model_$$corner \
 	    > $(RECORDS_OUT)/model_$$corner.log 2>&1 & \
-	done; wait
-	cat $(RECORDS_OUT)/model_*.log
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(RECORDS_OUT)/model_*.log; \
+	exit $$status
 
 # load sweep and sleep-wake records of the model, too long for CI
 model-records:
-	python3 model/records.py $(RECORDS_OUT) > doc/model_records.md
+	python3 model/records.py $(RECORDS_OUT) > build/model_records.md
+	mv build/model_records.md doc/model_records.md
 
 # datasheet curves
 plots:
