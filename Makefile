@@ -38,7 +38,15 @@ build/gds/pump_core.gds: layout/pump_core.py
 
 # layout versus schematic and the extracted netlist of the core
 extract: layout build/pump_core.spice
-	signoff extract signoff/pump_core.toml pump_core
+	signoff extract -D merged= signoff/pump_core.toml pump_core
+
+# simulated netlist of the core, parallel fingers merged
+# Always remade from the current layout, so a fault's copy never simulates or
+# checks a stale extraction.
+.PHONY: merged
+merged: extract
+	@mkdir -p build/merged
+	python3 layout/merge_fingers.py build/extracted/pump_core.spice build/merged/pump_core.spice
 
 # picture of the drawn core
 plot: doc/pump_core_layout.png
@@ -47,11 +55,11 @@ doc/pump_core_layout.png: build/gds/pump_core.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
 # whole circuit at typical
-pump: netlists
+pump: netlists merged
 	signoff sim $(CONFIG) pump --corner typical
 
 # block benches at the crossings of the ranges, outside CI
-crossings: netlists layout
+crossings: netlists merged
 	signoff run crossings/crossings.toml; \
 	python3 crossings/table.py build/signoff/crossings/report.json > doc/crossings.md
 
@@ -92,7 +100,7 @@ RECORD_CORNERS ?= typical slow_cold fast_hot
 RECORDS_OUT    ?= build/records
 
 # A corner whose run fails fails the target, after every log has been printed.
-records: netlists layout
+records: netlists merged
 	@mkdir -p $(RECORDS_OUT)
 	pids=""; \
 	for corner in $(RECORD_CORNERS); do \
@@ -125,7 +133,7 @@ build/trim_sequencer.spice: $(FLOW_SOURCES)
 	bash flow/run.sh
 
 # everything that CI runs
-test: netlists layout flow
+test: netlists layout merged flow
 	bash tests/run_all.sh
 
 clean:

@@ -301,8 +301,10 @@ class Group:
             side.place(box, inner_x0, inner_y0)
             ring_y = inner_y0 - 0.54
             ring_x = inner_x0 + 0.4
-            side.rect("Metal2", ring_x - 0.3, ring_y - 0.25, ring_x + 0.3, ring_y + 0.25)
-            cut(side, "Via1", ring_x, ring_y, 0.4, 0.29)
+            # Magic extracts no isolbox, so LVS would pass a box left floating:
+            # the ring gets two vias, and benches/wells.py looks for the box net.
+            side.rect("Metal2", ring_x - 0.3, ring_y - 0.25, ring_x + 0.78, ring_y + 0.25)
+            cut(side, "Via1", ring_x + 0.24, ring_y, 0.88, 0.29)
             stubs.append((side, "VDD", ring_x, ring_y, NARROW, 0.5))
             lowest = inner_y0 - 1.1
         return lowest
@@ -351,8 +353,8 @@ def half():
 def centre():
     return [
         Group([Mos("lv_nmos", 1, 0.13, 1, "ENB", "EN", "VSS")]),
-        Group([Mos("hv_nmos", 1, 0.45, 1, "ENHB", "EN", "VSS"),
-               Mos("hv_nmos", 1, 0.45, 1, "ENH", "ENB", "VSS")]),
+        Group([Mos("hv_nmos", 4, 0.45, 1, "ENHB", "EN", "VSS"),
+               Mos("hv_nmos", 4, 0.45, 1, "ENH", "ENB", "VSS")]),
         Group([Mos("lv_pmos", 3, 0.13, 1, "ENB", "EN", "VDD")], well=True, tap="VDD"),
         Group([Mos("hv_pmos", 800, 0.4, 80, "VRAIL", "ENB", "VDD", PLATE, 1.0)],
               well=True, tap="VDD"),

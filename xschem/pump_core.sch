@@ -55,8 +55,8 @@ leakage only} -50 130 0 0 0.18 0.18 {}
 T {precharge, 1u, holds the
 switches off in power-down} -360 130 0 0 0.18 0.18 {}
 T {level shifter, ENH = VMAX while EN is high} 1180 -220 0 0 0.4 0.4 {}
-T {1u pull-downs overpower
-the 0.3u cross-coupled loads} 1280 220 0 0 0.18 0.18 {}
+T {4u pull-downs flip the 0.3u cross-coupled
+loads at VMAX 2.7 V, VDD 1.08 V, ss, -40 C} 1280 220 0 0 0.18 0.18 {}
 T {VMAX = max(VDD, VOUT)} 1180 -680 0 0 0.4 0.4 {}
 T {2u each, since VMAX feeds only wells,
 clamps and the level shifter} 1180 -370 0 0 0.18 0.18 {}
@@ -1125,7 +1125,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 100 0 0 {name=Mshift2
 l=0.45u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -1134,7 +1134,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} -1760 320 0 0 {name=l69 sig_type=std_logic lab=EN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1540 100 0 1 {name=Mshift1
 l=0.45u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos

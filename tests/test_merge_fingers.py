@@ -1,0 +1,76 @@
+# ------------------------------------------------------------------------------
+# test_merge_fingers.py: merged fingers of an extraction
+# ------------------------------------------------------------------------------
+import os
+import sys
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+from merge_fingers import NetlistError, merged_netlist, value  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            params = dict(f.split("=") for f in fields if "=" in f)
+            nets = [f for f in fields[1:] if "=" not in f]
+            found[fields[0]] = (nets, params)
+    return found
+
+
+class MergeTest(unittest.TestCase):
+    def setUp(self):
+        self.text = merged_netlist(case("extracted_fingers.spice"), "case")
+        self.devices = devices(self.text)
+
+    def test_three_fingers_become_one(self):
+        nets, params = self.devices["X0"]
+        self.assertEqual(nets[:4], ["Y", "A", "VDD", "VDD"])
+        self.assertAlmostEqual(value(params["w"]), 30e-6)
+        self.assertEqual(params["ng"], "3")
+        self.assertNotIn("X1", self.devices)
+        self.assertNotIn("X2", self.devices)
+
+    def test_junctions_summed_on_each_net(self):
+        # Y carries 1p + 2p + 1p, VDD 3p + 5p + 3p, whichever side each was on
+        _, params = self.devices["X0"]
+        self.assertAlmostEqual(value(params["ad"]), 4e-12)
+        self.assertAlmostEqual(value(params["as"]), 11e-12)
+        self.assertAlmostEqual(value(params["pd"]), 14e-6)
+        self.assertAlmostEqual(value(params["ps"]), 28e-6)
+
+    def test_other_gate_and_capacitor_kept(self):
+        self.assertAlmostEqual(value(self.devices["X3"][1]["w"]), 10e-6)
+        self.assertIn("X4 Y VSS cap_cmim l=75u w=75u", self.text)
+
+    def test_every_net_kept(self):
+        for line in ("C0 A VSS 1.5e-15", "C1 well_1_2_dw VSS 2e-15",
+                     "Rfloat0 well_1_2_dw 0 1e15"):
+            self.assertIn(line, self.text)
+        self.assertIn(".subckt cell VDD VSS A Y", self.text)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(NetlistError):
+            merged_netlist(case("extracted_garbled.spice"), "case")
+        with self.assertRaises(NetlistError):
+            merged_netlist(case("extracted_fingers.spice").replace(".ends cell", ""), "case")
+        with self.assertRaises(NetlistError):
+            merged_netlist(case("extracted_fingers.spice").replace("w=10u", "w=ten"), "case")
+
+    def test_missing_input_fails(self):
+        with self.assertRaises(NetlistError):
+            merged_netlist("", "case")
+
+
+if __name__ == "__main__":
+    unittest.main()
