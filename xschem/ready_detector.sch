@@ -12,7 +12,9 @@ is high it sees taprl, so RH sets the hysteresis. The latch loads are weaker tha
 The select gates are driven from the buffer, not from rdy, which lingers mid-rail near a trip and left MLO half off.
 rdyb switches one stage before READY, so the first charge kick on ref always moves it toward the new reference.
 The RC timer holds READY low for 0.23 to 0.5 us after EN rises. The VOUT chain keeps its sleep charge, and while it
-drains the VOUT/7 tap overshoots the reference tap, so an unblanked comparator would flag a false READY.} -500 -1040 0 0 0.3 0.3 {}
+drains the VOUT/7 tap overshoots the reference tap, so an unblanked comparator would flag a false READY.
+EN reaches the cut-off switches, MBOFF and the timer through an inverter pair on VDD. A high EN below VDD
+left the HV switches with too little gate drive at ss and -40 C and moved the VOUT/7 tap.} -500 -1040 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -500 -900 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -500 -860 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -500 -800 0 0 {name=p3 lab=EN}
@@ -51,47 +53,47 @@ N -280 -30 -280 -60 {lab=dout}
 N -280 30 -280 60 {lab=tapo}
 N -280 0 -270 0 {lab=VSS}
 N -270 0 -270 -90 {lab=VSS}
-N -320 0 -340 0 {lab=EN}
-N -340 0 -340 90 {lab=EN}
+N -320 0 -340 0 {lab=en_rail}
+N -340 0 -340 90 {lab=en_rail}
 T {HV, sees VOUT in sleep} -340 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -140 0 0 0 {name=MSO2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -120 -30 -120 -60 {lab=dout}
 N -120 30 -120 60 {lab=tapo}
 N -120 0 -110 0 {lab=VSS}
 N -110 0 -110 -90 {lab=VSS}
-N -160 0 -180 0 {lab=EN}
-N -180 0 -180 90 {lab=EN}
+N -160 0 -180 0 {lab=en_rail}
+N -180 0 -180 90 {lab=en_rail}
 T {unit, as MSO1} -180 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 20 0 0 0 {name=MSO3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 40 -30 40 -60 {lab=dout}
 N 40 30 40 60 {lab=tapo}
 N 40 0 50 0 {lab=VSS}
 N 50 0 50 -90 {lab=VSS}
-N 0 0 -20 0 {lab=EN}
-N -20 0 -20 90 {lab=EN}
+N 0 0 -20 0 {lab=en_rail}
+N -20 0 -20 90 {lab=en_rail}
 T {unit, as MSO1} -20 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 0 0 0 {name=MSO4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 200 -30 200 -60 {lab=dout}
 N 200 30 200 60 {lab=tapo}
 N 200 0 210 0 {lab=VSS}
 N 210 0 210 -90 {lab=VSS}
-N 160 0 140 0 {lab=EN}
-N 140 0 140 90 {lab=EN}
+N 160 0 140 0 {lab=en_rail}
+N 140 0 140 90 {lab=en_rail}
 T {unit, as MSO1} 140 110 0 0 0.2 0.2 {}
 N -280 -60 -120 -60 {lab=dout}
 N -280 60 -120 60 {lab=tapo}
 N -270 -90 -110 -90 {lab=VSS}
-N -340 90 -180 90 {lab=EN}
+N -340 90 -180 90 {lab=en_rail}
 N -120 -60 40 -60 {lab=dout}
 N -120 60 40 60 {lab=tapo}
 N -110 -90 50 -90 {lab=VSS}
-N -180 90 -20 90 {lab=EN}
+N -180 90 -20 90 {lab=en_rail}
 N 40 -60 200 -60 {lab=dout}
 N 40 60 200 60 {lab=tapo}
 N 50 -90 210 -90 {lab=VSS}
-N -20 90 140 90 {lab=EN}
+N -20 90 140 90 {lab=en_rail}
 C {devices/lab_pin.sym} 210 -90 0 1 {name=l8 lab=VSS}
-C {devices/lab_pin.sym} -340 90 0 0 {name=l9 lab=EN}
+C {devices/lab_pin.sym} -340 90 0 0 {name=l9 lab=en_rail}
 N 200 60 320 60 {lab=tapo}
 C {sg13g2_pr/rhigh.sym} 320 220 0 1 {name=RO7 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 320 300 0 1 {name=RO8 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -136,83 +138,83 @@ N 720 -30 720 -60 {lab=dref}
 N 720 30 720 60 {lab=tapr}
 N 720 0 730 0 {lab=VSS}
 N 730 0 730 -90 {lab=VSS}
-N 680 0 660 0 {lab=EN}
-N 660 0 660 90 {lab=EN}
+N 680 0 660 0 {lab=en_rail}
+N 660 0 660 90 {lab=en_rail}
 T {HV to match MSO} 660 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 0 0 0 {name=MSR2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 880 -30 880 -60 {lab=dref}
 N 880 30 880 60 {lab=tapr}
 N 880 0 890 0 {lab=VSS}
 N 890 0 890 -90 {lab=VSS}
-N 840 0 820 0 {lab=EN}
-N 820 0 820 90 {lab=EN}
+N 840 0 820 0 {lab=en_rail}
+N 820 0 820 90 {lab=en_rail}
 T {unit, as MSO1} 820 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1020 0 0 0 {name=MSR3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1040 -30 1040 -60 {lab=dref}
 N 1040 30 1040 60 {lab=tapr}
 N 1040 0 1050 0 {lab=VSS}
 N 1050 0 1050 -90 {lab=VSS}
-N 1000 0 980 0 {lab=EN}
-N 980 0 980 90 {lab=EN}
+N 1000 0 980 0 {lab=en_rail}
+N 980 0 980 90 {lab=en_rail}
 T {unit, as MSO1} 980 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 0 0 0 {name=MSR4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1200 -30 1200 -60 {lab=dref}
 N 1200 30 1200 60 {lab=tapr}
 N 1200 0 1210 0 {lab=VSS}
 N 1210 0 1210 -90 {lab=VSS}
-N 1160 0 1140 0 {lab=EN}
-N 1140 0 1140 90 {lab=EN}
+N 1160 0 1140 0 {lab=en_rail}
+N 1140 0 1140 90 {lab=en_rail}
 T {unit, as MSO1} 1140 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1340 0 0 0 {name=MSR5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1360 -30 1360 -60 {lab=dref}
 N 1360 30 1360 60 {lab=tapr}
 N 1360 0 1370 0 {lab=VSS}
 N 1370 0 1370 -90 {lab=VSS}
-N 1320 0 1300 0 {lab=EN}
-N 1300 0 1300 90 {lab=EN}
+N 1320 0 1300 0 {lab=en_rail}
+N 1300 0 1300 90 {lab=en_rail}
 T {unit, as MSO1} 1300 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MSR6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1520 -30 1520 -60 {lab=dref}
 N 1520 30 1520 60 {lab=tapr}
 N 1520 0 1530 0 {lab=VSS}
 N 1530 0 1530 -90 {lab=VSS}
-N 1480 0 1460 0 {lab=EN}
-N 1460 0 1460 90 {lab=EN}
+N 1480 0 1460 0 {lab=en_rail}
+N 1460 0 1460 90 {lab=en_rail}
 T {unit, as MSO1} 1460 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1660 0 0 0 {name=MSR7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1680 -30 1680 -60 {lab=dref}
 N 1680 30 1680 60 {lab=tapr}
 N 1680 0 1690 0 {lab=VSS}
 N 1690 0 1690 -90 {lab=VSS}
-N 1640 0 1620 0 {lab=EN}
-N 1620 0 1620 90 {lab=EN}
+N 1640 0 1620 0 {lab=en_rail}
+N 1620 0 1620 90 {lab=en_rail}
 T {unit, as MSO1} 1620 110 0 0 0.2 0.2 {}
 N 720 -60 880 -60 {lab=dref}
 N 720 60 880 60 {lab=tapr}
 N 730 -90 890 -90 {lab=VSS}
-N 660 90 820 90 {lab=EN}
+N 660 90 820 90 {lab=en_rail}
 N 880 -60 1040 -60 {lab=dref}
 N 880 60 1040 60 {lab=tapr}
 N 890 -90 1050 -90 {lab=VSS}
-N 820 90 980 90 {lab=EN}
+N 820 90 980 90 {lab=en_rail}
 N 1040 -60 1200 -60 {lab=dref}
 N 1040 60 1200 60 {lab=tapr}
 N 1050 -90 1210 -90 {lab=VSS}
-N 980 90 1140 90 {lab=EN}
+N 980 90 1140 90 {lab=en_rail}
 N 1200 -60 1360 -60 {lab=dref}
 N 1200 60 1360 60 {lab=tapr}
 N 1210 -90 1370 -90 {lab=VSS}
-N 1140 90 1300 90 {lab=EN}
+N 1140 90 1300 90 {lab=en_rail}
 N 1360 -60 1520 -60 {lab=dref}
 N 1360 60 1520 60 {lab=tapr}
 N 1370 -90 1530 -90 {lab=VSS}
-N 1300 90 1460 90 {lab=EN}
+N 1300 90 1460 90 {lab=en_rail}
 N 1520 -60 1680 -60 {lab=dref}
 N 1520 60 1680 60 {lab=tapr}
 N 1530 -90 1690 -90 {lab=VSS}
-N 1460 90 1620 90 {lab=EN}
+N 1460 90 1620 90 {lab=en_rail}
 C {devices/lab_pin.sym} 1690 -90 0 1 {name=l18 lab=VSS}
-C {devices/lab_pin.sym} 660 90 0 0 {name=l19 lab=EN}
+C {devices/lab_pin.sym} 660 90 0 0 {name=l19 lab=en_rail}
 
 T {trip offset and hysteresis} 1860 130 0 0 0.3 0.3 {}
 N 1680 60 1800 60 {lab=tapr}
@@ -291,8 +293,8 @@ N 3000 -300 3000 -360 {lab=IREADY}
 N 2760 -330 2760 -300 {lab=IREADY}
 N 2760 -300 2940 -300 {lab=IREADY}
 C {devices/lab_wire.sym} 2860 -300 0 0 {name=l31 lab=IREADY}
-N 2720 -360 2700 -360 {lab=EN}
-C {devices/lab_pin.sym} 2700 -360 0 0 {name=l32 lab=EN}
+N 2720 -360 2700 -360 {lab=en_rail}
+C {devices/lab_pin.sym} 2700 -360 0 0 {name=l32 lab=en_rail}
 T {diode for the 1 uA sink} 2860 -460 0 0 0.2 0.2 {}
 T {minimum, mirror off in sleep} 2700 -460 0 0 0.2 0.2 {}
 T {tail, 1:1 with MB} 3140 -460 0 0 0.2 0.2 {}
@@ -409,7 +411,7 @@ T {as M4, mirrors db} 4080 80 0 0 0.2 0.2 {}
 T {blanking timer} 4400 -750 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 4500 -640 0 0 {name=RT1 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 T {unit, the RC tracks the tap settling} 4650 -650 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4500 -670 0 0 {name=l46 lab=EN}
+C {devices/lab_pin.sym} 4500 -670 0 0 {name=l46 lab=en_rail}
 C {sg13g2_pr/rhigh.sym} 4500 -560 0 0 {name=RT2 w=0.7e-6 l=146e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 T {unit, as RT1} 4650 -570 0 0 0.2 0.2 {}
 N 4500 -610 4500 -590 {lab=t1}
@@ -564,10 +566,10 @@ T {as MQP2} 5260 690 0 0 0.2 0.2 {}
 
 T {estimated wire loads} 4460 890 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 4500 1000 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-N 4500 970 4500 940 {lab=EN}
-C {devices/lab_pin.sym} 4500 940 0 0 {name=l70 lab=EN}
+N 4500 970 4500 940 {lab=en_rail}
+C {devices/lab_pin.sym} 4500 940 0 0 {name=l70 lab=en_rail}
 N 4500 1030 4500 1060 {lab=VSS}
-T {EN, to eleven switches} 4460 1080 0 0 0.2 0.2 {}
+T {en_rail, to eleven switches} 4460 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4660 1000 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
 N 4660 970 4660 940 {lab=tapo}
 C {devices/lab_pin.sym} 4660 940 0 0 {name=l71 lab=tapo}
@@ -595,3 +597,50 @@ N 5300 1030 5300 1060 {lab=VSS}
 T {output route} 5260 1080 0 0 0.2 0.2 {}
 N 4500 1060 5300 1060 {lab=VSS}
 C {devices/lab_pin.sym} 5300 1060 0 1 {name=l76 lab=VSS}
+
+T {EN buffer} 5520 -290 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -150 0 0 {name=MEBP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -10 0 0 {name=MEBN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 -150 0 0 {name=MEBP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5800 -10 0 0 {name=MEBN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5620 -150 5620 -180 {lab=VDD}
+N 5620 -180 5620 -210 {lab=VDD}
+N 5620 -10 5620 20 {lab=VSS}
+N 5620 20 5620 50 {lab=VSS}
+N 5580 -150 5560 -150 {lab=EN}
+N 5560 -150 5560 -80 {lab=EN}
+N 5560 -80 5560 -10 {lab=EN}
+N 5560 -10 5580 -10 {lab=EN}
+N 5560 -80 5520 -80 {lab=EN}
+C {devices/lab_pin.sym} 5520 -80 0 0 {name=l77 lab=EN}
+N 5620 -120 5620 -80 {lab=en_rail_b}
+N 5620 -80 5620 -40 {lab=en_rail_b}
+N 5620 -80 5760 -80 {lab=en_rail_b}
+C {devices/lab_wire.sym} 5700 -80 0 0 {name=l78 lab=en_rail_b}
+N 5820 -150 5820 -180 {lab=VDD}
+N 5820 -180 5820 -210 {lab=VDD}
+N 5820 -10 5820 20 {lab=VSS}
+N 5820 20 5820 50 {lab=VSS}
+N 5780 -150 5760 -150 {lab=en_rail_b}
+N 5760 -150 5760 -80 {lab=en_rail_b}
+N 5760 -80 5760 -10 {lab=en_rail_b}
+N 5760 -10 5780 -10 {lab=en_rail_b}
+N 5820 -120 5820 -80 {lab=en_rail}
+N 5820 -80 5820 -40 {lab=en_rail}
+N 5820 -80 5880 -80 {lab=en_rail}
+C {devices/lab_pin.sym} 5880 -80 0 1 {name=l79 lab=en_rail}
+N 5620 -210 5820 -210 {lab=VDD}
+N 5620 50 5820 50 {lab=VSS}
+C {devices/lab_pin.sym} 5820 -210 0 1 {name=l80 lab=VDD}
+C {devices/lab_pin.sym} 5820 50 0 1 {name=l81 lab=VSS}
+T {as MEP, so EN sees one switching point} 5420 -250 0 0 0.2 0.2 {}
+T {as MEN} 5560 70 0 0 0.2 0.2 {}
+T {drives eleven switches, MBOFF and the timer} 5760 -250 0 0 0.2 0.2 {}
+T {half of MEBP2} 5780 70 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 5460 1000 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+N 5460 970 5460 940 {lab=EN}
+C {devices/lab_pin.sym} 5460 940 0 0 {name=l82 lab=EN}
+N 5460 1030 5460 1060 {lab=VSS}
+N 5300 1060 5460 1060 {lab=VSS}
+T {EN pin route, to the buffer} 5420 1080 0 0 0.2 0.2 {}
