@@ -86,6 +86,16 @@ sequencer:
 	@mkdir -p $(SEQUENCER_OUT)
 	SIGNOFF_DIR=$(SEQUENCER_OUT) python3 benches/sequencer.py
 
+# switching point of the ready detector's EN buffer at each corner and supply
+EN_THRESHOLD_OUT ?= build/en_threshold
+
+.PHONY: en-threshold
+en-threshold: netlists
+	@for corner in typical slow_cold fast_hot; do \
+	  signoff sim records/records.toml ready_en_threshold --corner $$corner --at vdd=1.08,1.32 \
+	    --out $(EN_THRESHOLD_OUT)/$$corner || exit 1; \
+	done
+
 # model bench at each corner, kept for the datasheet and the model records
 .PHONY: records model-records plots
 RECORD_CORNERS ?= typical slow_cold fast_hot

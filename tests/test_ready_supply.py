@@ -130,5 +130,50 @@ class ReadyEnLevelMeasure(unittest.TestCase):
         self.assertNotIn("trip_shift", figures)
 
 
+# ------------------------------------------------------------------------------
+# EN switching point
+# ------------------------------------------------------------------------------
+BUFFER = ".include $ROOT/tests/cases/ready_en_buffer_stand_in.sp"
+
+
+def threshold(switch_ratio, polarity=1, swing=1.0, vdd=1.2):
+    with open(os.path.join(ROOT, "benches", "ready_en_threshold.sp")) as deck:
+        lines = deck.read().splitlines()
+    kept = [line for line in lines[1:] if not line.startswith(DROPPED)]
+    parameters = f".param vdd={vdd} switch_ratio={switch_ratio} polarity={polarity} swing={swing}"
+    return run_deck("\n".join([lines[0], parameters, BUFFER] + kept) + "\n")
+
+
+class ReadyEnThresholdMeasure(unittest.TestCase):
+
+    def test_known_answer(self):
+        figures, log = threshold(0.45)
+        self.assertAlmostEqual(figures["en_switch_ratio"], 0.45, delta=0.002, msg=log)
+        self.assertAlmostEqual(figures["rail_at_vih_ratio"], 1.0, delta=0.001)
+        self.assertAlmostEqual(figures["rail_at_vil_ratio"], 0.0, delta=0.001)
+
+    def test_high_switching_point(self):
+        figures, log = threshold(0.62, vdd=1.32)
+        self.assertAlmostEqual(figures["en_switch_ratio"], 0.62, delta=0.002, msg=log)
+
+    def test_switching_point_above_vih_reads_low(self):
+        figures, log = threshold(0.8)
+        self.assertAlmostEqual(figures["rail_at_vih_ratio"], 0.0, delta=0.001, msg=log)
+
+    def test_switching_point_below_vil_reads_high(self):
+        figures, log = threshold(0.2)
+        self.assertAlmostEqual(figures["rail_at_vil_ratio"], 1.0, delta=0.001, msg=log)
+
+    def test_inverted_buffer_prints_nothing(self):
+        figures, log = threshold(0.45, polarity=-1)
+        self.assertNotIn("en_switch_ratio", figures, msg=log)
+        self.assertNotIn("rail_at_vih_ratio", figures)
+
+    def test_short_swing_prints_nothing(self):
+        figures, log = threshold(0.45, swing=0.9)
+        self.assertNotIn("en_switch_ratio", figures, msg=log)
+        self.assertNotIn("rail_at_vil_ratio", figures)
+
+
 if __name__ == "__main__":
     unittest.main()
