@@ -51,6 +51,17 @@ The pins of the macro are listed in the following table.
 
 TRIM_CODE and TRIM_DONE are valid only in test mode. Outside it the sequencer is unpowered, and these outputs must not be used.
 
+Inside the ready detector EN passes through two inverters on VDD before it reaches the divider switches, the bias switch and the blanking timer, so a high EN below VDD still closes the switches fully. The input levels of EN at that buffer are given in the following table.
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| VIH, EN high | 0.7 VDD | VDD | V |
+| VIL, EN low | 0 | 0.3 VDD | V |
+
+The buffer switches at 0.471 to 0.491 VDD over the three corners at 1.08 and 1.32 V, and its output is at its rail with EN at 0.7 VDD and at 0.3 VDD (`make en-threshold`, schematic). The oscillator, divider and pump_core also take EN, and their own switching points were not measured for this table. With EN held at 1.08 V on a 1.32 V supply and VOUT at 1.93 VDD, READY stays high, and the rising trip lies within 0.00001 VDD of the trip with EN at VDD (ready_en_level bench of signoff/review_cases.toml, every corner, schematic).
+
+When VDD rises from 1.08 to 1.32 V in 100 ns with VOUT held at 2.07 V, below the trip at the new supply, READY falls 0.16 us (fast_hot) to 0.23 us (slow_cold) after the step begins (ready_step bench of signoff/review_cases.toml, schematic). The supply slew up to which READY keeps its meaning with the pump running was not measured.
+
 ## 4. Operating conditions
 
 The macro is specified over the following conditions.
