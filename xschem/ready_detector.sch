@@ -633,9 +633,9 @@ N 5620 -210 5820 -210 {lab=VDD}
 N 5620 50 5820 50 {lab=VSS}
 C {devices/lab_pin.sym} 5820 -210 0 1 {name=l80 lab=VDD}
 C {devices/lab_pin.sym} 5820 50 0 1 {name=l81 lab=VSS}
-T {as MEP, so EN sees one switching point} 5420 -250 0 0 0.2 0.2 {}
+T {as MEP, one EN threshold} 5500 -260 0 0 0.2 0.2 {}
 T {as MEN} 5560 70 0 0 0.2 0.2 {}
-T {drives eleven switches, MBOFF and the timer} 5760 -250 0 0 0.2 0.2 {}
+T {drives eleven switches, MBOFF and the timer} 5760 -260 0 0 0.2 0.2 {}
 T {half of MEBP2} 5780 70 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} 5460 1000 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
