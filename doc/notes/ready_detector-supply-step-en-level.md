@@ -52,3 +52,5 @@ The rows that held the detector before still hold. The lowest trips over ten sam
 | fast_hot | 1.8089 | 1.7901 |
 
 ready_wake gave false_ready = 0, tap_sleep_v at most 0.012 V and idiv_sleep_na at most 0.15 nA at the three corners (`signoff sim signoff/review_cases.toml ready_wake --corner CORNER`).
+
+The whole circuit at slow_cold and 1.08 V, with the extracted core, gave t_ready_us = 0.915 us, the same as before the change, and vout_error_pct = 0.389% (`signoff sim signoff/fringepump.toml pump --corner slow_cold --at vdd=1.08`, 626 s of CPU). The pump bench was not run at the other corners, and the power-down bench was not run, so the buffer's sleep current is counted only in ready_wake.
