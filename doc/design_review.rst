@@ -265,3 +265,92 @@ sequencer and its procedure.
        holds the well junctions in every simulation of the core.
      - review_cases in CI; the forward-bias figures in
        doc/notes/pump_core-well-forward-bias.md
+
+5. Review of the built macro
+============================
+
+The built macro was read as a whole (extracted core, model, sequencer and
+flow), tried as an integrator would, and a few held-out whole-circuit cases
+were run on the extracted core. Ten faults were shown. M8, the blocks still
+undrawn, is planned for the next revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With the single Via1 of each isolbox contact ring removed, Magic
+       extracts each nBuLay box as a floating net, LVS still matches, DRC
+       is clean and every row passes, because pump_wells ties the box to
+       VDD by itself.
+     - high
+     - Two vias on every ring. benches/wells.py reads Magic's extraction of
+       the current layout and counts the well and box nets that touch no
+       device terminal. LVS cannot see the tie, which signoff/pending
+       records as a tool limit.
+     - row well_ties (signoff/pump_core.toml, at most 0) and the fault
+       isolbox_ring_via, which drops the ring vias and is caught by it
+   * - M2
+     - MODEL_M2
+   * - M3
+     - STALL_M3
+   * - M4
+     - VTEST_M4
+   * - M5
+     - Magic lists every finger as a device, 235 instances for 76, and the
+       core bench took about 165 s per run against 55 s on the schematic.
+     - medium
+     - `make merged` merges parallel fingers into one instance with summed
+       width, finger count and junctions, keeping every net, and the merged
+       netlist is pump_core's ``extracted`` netlist in every configuration.
+       The core bench moved by under 0.1 mV, 0.6% and 0.1 ns at each corner
+       and ran in 56 to 58 s (doc/notes/pump_core-merged-fingers.md).
+     - lvs and pex of signoff/pump_core.toml on the merged netlist, and the
+       CPU column of README.md
+   * - M6
+     - At slow_cold with VOUT held at 2.7 V and VDD at 1.08 V, the level
+       shifter's 1 um pull-downs flipped ENH only 37 ns after EN, so the
+       precharge devices undid the first window's gate swing, and the
+       first held swing came 73.6 ns after EN.
+     - low
+     - 4 um pull-downs flip ENH within 2 ns in the same case
+       (doc/notes/pump_core-vmax-shifter.md).
+     - core_charged bench, row charged_start_swing at every corner, at most
+       50 ns (review_cases): 23.1 to 23.8 ns
+   * - M7
+     - VDD stepped from 1.08 to 1.32 V in 100 ns with VOUT below
+       1.75 x 1.32 V; READY must fall within 0.5 us.
+     - low
+     - None needed. The bench, fixed before any design work, found the row
+       met at every corner (0.16 to 0.23 us). The dividers track the step
+       within about 50 ns and the comparator sets the rest; a compensating
+       capacitor on the reference tap saved only 24 ns
+       (doc/notes/ready_detector-supply-step-en-level.md).
+     - ready_step bench, row ready_step_response at every corner
+   * - M8
+     - Only pump_core is drawn, the frequency and trip figures rest on
+       schematics with estimated wire loads, and the datasheet lacks
+       ratings, pin levels and the IBIAS range.
+     - medium
+     - Planned for the next revision: the ready detector and the oscillator
+       drawn with their own configurations, then the other blocks, the
+       reservoir and the top level with its LEF.
+     - signoff/pending rows ready_detector_drawn and oscillator_drawn
+   * - M9
+     - FLOW_M9
+   * - M10
+     - At slow_cold with EN high at 1.08 V and VDD at 1.32 V, READY stayed
+       low for 2.99 of 3 us and the rising trip moved to 2.11 VDD, because
+       the VOUT divider's cut-off switches took EN's own level as gate
+       drive.
+     - medium
+     - EN is buffered by an inverter pair on VDD before the divider
+       switches, the bias switch and the blanking timer. The datasheet
+       gives EN's input levels.
+     - ready_en_level bench, rows ready_en_level_hold and
+       ready_en_level_trip at every corner; `make en-threshold`
