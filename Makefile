@@ -107,11 +107,15 @@ records: netlists layout
 
 # load sweep and sleep-wake records of the model, too long for CI
 model-records:
+	@test -d $(RECORDS_OUT) || { echo "no $(RECORDS_OUT): run make records first"; exit 1; }
 	python3 model/records.py $(RECORDS_OUT) > build/model_records.md
 	mv build/model_records.md doc/model_records.md
 
 # datasheet curves
+# matplotlib is not on the machine image, so it is installed when missing.
 plots:
+	@test -d $(RECORDS_OUT) || { echo "no $(RECORDS_OUT): run make records first"; exit 1; }
+	python3 -c 'import matplotlib' 2>/dev/null || pip install matplotlib
 	python3 doc/plots.py $(RECORDS_OUT) doc
 
 # trim sequencer through the stock OpenROAD flow, its timing and its SPICE netlist

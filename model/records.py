@@ -13,8 +13,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
-MODEL_PARAMETERS = ("V0_V", "ROUT_OHM", "T0_S", "T_READY_S", "RIPPLE_V", "IRIPPLE_A",
-                    "FSW_HZ", "RISE_RATIO", "FALL_RATIO", "VDD_V")
+MODEL_PARAMETERS = ("SUPPLY_GAIN", "SUPPLY_OFFSET_V", "CFLY_F", "RSW_LOW_OHM", "RSW_HIGH_OHM",
+                    "RIPPLE_FACTOR", "FSW_HZ", "T0_S", "BLANK_S", "RISE_RATIO", "FALL_RATIO",
+                    "VDD_V")
 
 PARAMETER = re.compile(r"^([A-Z0-9_]+) = ([-+0-9.eE]+)$")
 SWEEP = re.compile(r"^sweep load_ua = +([-0-9.]+) vout_v = ([-0-9.]+) ripple_mv = ([-0-9.]+) "

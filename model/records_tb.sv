@@ -4,30 +4,33 @@
 `timescale 1ns / 1ps
 
 module records_tb #(
-  parameter real V0_V       = 2.40,
-  parameter real ROUT_OHM   = 1000.0,
-  parameter real T0_S       = 0.1e-6,
-  parameter real T_READY_S  = 0.6e-6,
-  parameter real RIPPLE_V   = 20e-3,
-  parameter real IRIPPLE_A  = 150e-6,
-  parameter real FSW_HZ     = 10e6,
-  parameter real RISE_RATIO = 1.80,
-  parameter real FALL_RATIO = 1.78,
-  parameter real VDD_V      = 1.2,
-  parameter int  WAKES      = 20,
-  parameter real AWAKE_S    = 3e-6,
-  parameter real ASLEEP_S   = 50e-6,
-  parameter real SLEEP_A    = 0.0
+  parameter real SUPPLY_GAIN     = 2.0052,
+  parameter real SUPPLY_OFFSET_V = 0.0122,
+  parameter real CFLY_F          = 76.05e-12,
+  parameter real RSW_LOW_OHM     = 142.7,
+  parameter real RSW_HIGH_OHM    = 15.7,
+  parameter real RIPPLE_FACTOR   = 0.368,
+  parameter real FSW_HZ          = 9.9206e6,
+  parameter real T0_S            = 1.9e-9,
+  parameter real BLANK_S         = 0.62e-6,
+  parameter real RISE_RATIO      = 1.8212,
+  parameter real FALL_RATIO      = 1.8024,
+  parameter real VDD_V           = 1.2,
+  parameter int  WAKES           = 20,
+  parameter real AWAKE_S         = 3e-6,
+  parameter real ASLEEP_S        = 50e-6,
+  parameter real SLEEP_A         = 0.0,
+  parameter real SETTLE_S        = 2e-6
 );
 
-  real  vdd, iload, vout;
+  real  vdd, fsw, iload, vout;
   logic en, ready;
 
   fringepump_model #(
-    .V0_V(V0_V), .ROUT_OHM(ROUT_OHM), .T0_S(T0_S), .T_READY_S(T_READY_S), .RIPPLE_V(RIPPLE_V),
-    .IRIPPLE_A(IRIPPLE_A), .FSW_HZ(FSW_HZ), .RISE_RATIO(RISE_RATIO),
-    .FALL_RATIO(FALL_RATIO)
-  ) pump (.vdd(vdd), .en(en), .iload(iload), .vout(vout), .ready(ready));
+    .SUPPLY_GAIN(SUPPLY_GAIN), .SUPPLY_OFFSET_V(SUPPLY_OFFSET_V), .CFLY_F(CFLY_F),
+    .RSW_LOW_OHM(RSW_LOW_OHM), .RSW_HIGH_OHM(RSW_HIGH_OHM), .RIPPLE_FACTOR(RIPPLE_FACTOR),
+    .T0_S(T0_S), .BLANK_S(BLANK_S), .RISE_RATIO(RISE_RATIO), .FALL_RATIO(FALL_RATIO)
+  ) pump (.vdd(vdd), .en(en), .fsw(fsw), .iload(iload), .vout(vout), .ready(ready));
 
   real sum, low, high, t_wake, t_ready;
   int  samples;
@@ -49,15 +52,16 @@ module records_tb #(
 
   initial begin
     vdd   = VDD_V;
+    fsw   = FSW_HZ;
     en    = 1'b0;
     iload = 0.0;
     #100;
 
-    // load sweep, 0 to 300 uA, each point settled for ten time constants
+    // load sweep, 0 to 300 uA, each point settled for SETTLE_S
     en = 1'b1;
     for (int step = 0; step <= 12; step++) begin
       iload = step * 25e-6;
-      #(10.0 * ROUT_OHM * 100e-12 * 1e9 + (step == 0 ? T0_S * 1e9 : 0.0));
+      #(SETTLE_S * 1e9);
       settle_and_read(0.5e-6);
       $display("sweep load_ua = %6.1f vout_v = %.4f ripple_mv = %.2f ready = %0d",
                iload * 1e6, sum / samples, (high - low) * 1e3, ready);

@@ -24,9 +24,10 @@ class Parameters(unittest.TestCase):
 
     def test_known_file(self):
         values = records.read_parameters(os.path.join(CASES, "model_parameters_typical.txt"))
-        self.assertAlmostEqual(values["ROUT_OHM"], 719.2)
-        self.assertAlmostEqual(values["T0_S"], 73e-9)
-        self.assertNotIn("T_STOP_S", values)
+        self.assertAlmostEqual(values["RSW_LOW_OHM"], 142.7)
+        self.assertAlmostEqual(values["BLANK_S"], 0.62e-6)
+        self.assertAlmostEqual(values["CFLY_F"], 76.05e-12)
+        self.assertNotIn("FAR_VDD_V", values)
 
     def test_garbled_fails(self):
         with self.assertRaises(ValueError):
@@ -34,7 +35,7 @@ class Parameters(unittest.TestCase):
 
     def test_missing_parameter_fails(self):
         with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
-            handle.write("V0_V = 2.39\n")
+            handle.write("SUPPLY_GAIN = 2.0\n")
         try:
             with self.assertRaises(ValueError):
                 records.read_parameters(handle.name)
