@@ -81,10 +81,17 @@ trim-search-case: netlists
 
 # sequencer testbench and reset test in Icarus
 SEQUENCER_OUT ?= build/sequencer
+TRIM_PROCEDURE_OUT ?= build/trim_procedure
 
 sequencer:
 	@mkdir -p $(SEQUENCER_OUT)
 	SIGNOFF_DIR=$(SEQUENCER_OUT) python3 benches/sequencer.py
+
+# datasheet trim procedure on the model of the macro in Icarus
+.PHONY: trim-procedure
+trim-procedure:
+	@mkdir -p $(TRIM_PROCEDURE_OUT)
+	SIGNOFF_DIR=$(TRIM_PROCEDURE_OUT) python3 benches/trim_procedure.py
 
 # model bench at each corner, kept for the datasheet and the model records
 .PHONY: records model-records plots
