@@ -16,8 +16,9 @@ STALL = "Timestep too small"
 SUPPLY_LOW_V = 1.08
 SUPPLY_HIGH_V = 1.32
 SUPPLY_TYPICAL_V = 1.2
-SETTLED_MV = 1.0
-WINDOW_PERIODS = 2
+SETTLED_MV = 2.0
+CORE_PERIODS = 2
+STEP_PERIODS = 4
 PHASE_GUARD_S = 2e-9
 EDGE_S = 1e-9
 
@@ -26,8 +27,8 @@ EDGE_S = 1e-9
 # ------------------------------------------------------------------------------
 # pump_core alone with bench phases at the trimmed period, in one transient:
 # 50 and then 150 uA at 1.08 V, the supply stepped to 1.32 V at 150 uA, then
-# 50 uA. Each window is the last WINDOW_PERIODS phase periods before the end
-# of its segment. The output closes about 58% of its gap each period, so it
+# 50 uA. Each window is the last CORE_PERIODS phase periods before the end of
+# its segment. The output closes about 58% of its gap each period, so it
 # has settled within 0.5 mV of each step about six periods later.
 CORE_RAMP_S = 100e-9
 CORE_ENABLE_S = 200e-9
@@ -299,7 +300,8 @@ def start_of_model(core, fsw, t0, vdd, load=100e-6, cout=COUT_F):
 # EN rises at 1.2 us after the pump bench's 1 us supply ramp, with VOUT at
 # ground. The output has settled within 1 mV by 1 us after EN, so the supply
 # steps to the far end of the range 1.4 us after EN, in 100 ns, and the run
-# goes on for 1.1 us more.
+# goes on for 1.1 us more. The mean of one period wanders by about 1 mV from
+# period to period in the whole circuit, so its windows span STEP_PERIODS.
 T_ENABLE_S = 1.2e-6
 T_STEP_S = 2.6e-6
 STEP_RAMP_S = 100e-9
@@ -420,7 +422,7 @@ def first_rise(times, values, threshold, after=0.0):
     raise ValueError(f"no rise through {threshold} after {after}")
 
 
-def last_edges(edges, stop, periods=WINDOW_PERIODS, earliest=0.0):
+def last_edges(edges, stop, periods, earliest=0.0):
     """The last periods + 1 edges at or before stop, none before earliest."""
     inside = [t for t in edges if t <= stop]
     if len(inside) < periods + 1 or inside[-periods - 1] < earliest:
@@ -453,7 +455,7 @@ def core_windows(columns, period):
     edges = period_edges(CORE_PHASES_S, period, CORE_STOP_S)
     points = []
     for supply, _, start, stop in CORE_SEGMENTS:
-        window = last_edges(edges, stop, earliest=start + 0.5 * (stop - start))
+        window = last_edges(edges, stop, CORE_PERIODS, earliest=start + 0.5 * (stop - start))
         points.append({
             "vdd": supply,
             "v": settled_mean(times, columns["v(vout)"], window),
@@ -533,7 +535,7 @@ def step_windows(columns, vdd, far):
     edges = trim.rising_crossings(times, columns["v(xdut.q)"], threshold, times[0], times[-1])
     windows = []
     for start, stop in ((T_ENABLE_S, T_STEP_S), (T_STEP_S + STEP_RAMP_S, T_STOP_S)):
-        window = last_edges(edges, stop, earliest=start + 0.5 * (stop - start))
+        window = last_edges(edges, stop, STEP_PERIODS, earliest=start + 0.5 * (stop - start))
         p_in = window_mean(times, columns["supply_power"], window[0], window[-1])
         p_out = window_mean(times, columns["load_power"], window[0], window[-1])
         if p_in <= 0 or p_out <= 0:

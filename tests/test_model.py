@@ -130,12 +130,12 @@ class Windows(unittest.TestCase):
 
     def test_last_edges(self):
         edges = [0.0, 1.0, 2.0, 3.0, 4.0]
-        self.assertEqual(model.last_edges(edges, 3.5), [1.0, 2.0, 3.0])
-        self.assertEqual(model.last_edges(edges, 4.0, periods=4), edges)
+        self.assertEqual(model.last_edges(edges, 3.5, 2), [1.0, 2.0, 3.0])
+        self.assertEqual(model.last_edges(edges, 4.0, 4), edges)
         with self.assertRaises(ValueError):
-            model.last_edges(edges, 1.5)
+            model.last_edges(edges, 1.5, 2)
         with self.assertRaises(ValueError):
-            model.last_edges(edges, 3.5, earliest=1.5)
+            model.last_edges(edges, 3.5, 2, earliest=1.5)
 
     def test_period_edges(self):
         edges = model.period_edges(0.2e-6, 100e-9, 0.55e-6)
@@ -158,6 +158,17 @@ class Windows(unittest.TestCase):
                 model.settled_mean(times, values, [100e-9, 200e-9, 300e-9])
             self.assertAlmostEqual(model.settled_mean(times, values, [0.2e-6, 0.3e-6, 0.4e-6],
                                                       limit_mv=100.0), 2.3, delta=0.02)
+
+    def test_settle_limit(self):
+        # halves of 100 ns on a ramp of 1.5 or 3 mV per 100 ns
+        times = [k * 1e-9 for k in range(401)]
+        for slope, settled in ((1.5e-3, True), (3e-3, False), (-3e-3, False)):
+            values = [2.3 + slope * t / 100e-9 for t in times]
+            if settled:
+                model.settled_mean(times, values, [100e-9, 200e-9, 300e-9])
+            else:
+                with self.assertRaises(ValueError):
+                    model.settled_mean(times, values, [100e-9, 200e-9, 300e-9])
 
     def test_odd_periods_fail(self):
         times = [k * 1e-9 for k in range(401)]
@@ -353,7 +364,7 @@ class Step(unittest.TestCase):
         self.assertAlmostEqual(windows[1]["efficiency"], 0.5, delta=1e-6)
         self.assertLessEqual(windows[0]["to"], model.T_STEP_S)
         self.assertLessEqual(windows[1]["to"], model.T_STOP_S)
-        self.assertAlmostEqual(windows[1]["to"] - windows[1]["from"], 200e-9, delta=1e-9)
+        self.assertAlmostEqual(windows[1]["to"] - windows[1]["from"], 400e-9, delta=1e-9)
         self.assertAlmostEqual(t_ready, 0.6e-6, delta=1e-9)
 
     def test_step_up(self):
