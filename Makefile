@@ -130,7 +130,7 @@ model-records:
 # matplotlib is not on the machine image, so it is installed when missing.
 plots:
 	@test -d $(RECORDS_OUT) || { echo "no $(RECORDS_OUT): run make records first"; exit 1; }
-	python3 -c 'import matplotlib' 2>/dev/null || pip install matplotlib
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install matplotlib
 	python3 doc/plots.py $(RECORDS_OUT) doc
 
 # trim sequencer through the stock OpenROAD flow, its timing and its SPICE netlist

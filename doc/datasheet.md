@@ -162,28 +162,87 @@ The code is found on the tester at 27 C and 1.2 V and then programmed into the f
 
 ## 11. Real-number model
 
-model/fringepump_model.sv is a real-number SystemVerilog model of the pump. After a start delay t0 the mean output relaxes towards V0 - Iload Rout with the time constant Rout Cout (Cout = 100 pF). A sawtooth at twice the switching frequency, of the measured peak-to-peak amplitude scaled to the load, is added. READY follows the detector's rising and falling trips over VDD, held low until the ready delay after EN has passed. In power-down the load discharges Cout.
+model/fringepump_model.sv is a real-number SystemVerilog model of the pump and the ready detector. Its output and output resistance follow the supply and the switching frequency.
 
-The model bench (benches/model.py) trims once in a block run of the oscillator, divider and phase generator, reads both trips from the ready bench's deck, and runs the whole circuit once per corner under a load staircase of 50, 150 and 100 uA. V0 and Rout come from the first two steps, t0 from the time at which the output first reaches 90% of its first step, the ready delay from the start and the ripple from the 150 uA step. The model then runs the same staircase in Icarus, and its mean output over the last 0.3 us of the 100 uA step is compared with the transistors'. The parameters and the agreement of the CI run are given in the following table.
+```
+V0     = a VDD - b                            open-circuit output
+Rout   = 1 / (2 f Cfly) + Rsw(VDD)            output resistance
+VOUT  -> V0 - Iload Rout, time constant Rout Cout (Cout = 100 pF), from t0 after EN
+ripple = k Iload / (2 f Cout) peak to peak    sawtooth at 2 f around the mean
+READY  = VOUT above the rising trip x VDD, below the falling trip x VDD, low for tb after EN
+```
 
-| Parameter | typical | slow_cold | fast_hot |
+Rsw is taken linear in VDD between its values at 1.08 and 1.32 V. The switching frequency f is an input of the model, so Rout follows the trim code in the model of the macro, and the pump stops when f is 0. With EN low the load discharges Cout and READY is low.
+
+### 11.1 Parameters
+
+The model bench (benches/model.py, bench model of signoff/fringepump.toml) takes every parameter from block runs that it makes at the corner. The following table gives each parameter and its run.
+
+| Parameter | Block run |
+|---|---|
+| f | oscillator, divider and phase generator with the core's driver loads: the trim bench's search at 27 C and 1.2 V, then the trimmed code at the corner |
+| t0 | the same clock chain at the corner and the trimmed code, started from power-down: EN to the first plate phase that stays high for at least 10 ns |
+| Cfly | the units of one flying capacitor as the simulated netlist of pump_core lists them, charged by a voltage ramp in the core run, so the corner's capacitor models apply |
+| a, b | pump_core alone (extracted) with bench phases at the trimmed period, the reservoir and switch gate of the macro and a kit mirror load, at 1.08 and 1.32 V and 50 and 150 uA: V0 at each supply from the two loads |
+| Rsw at 1.08 and 1.32 V | the same core run: Rout at each supply from the two loads, less 1 / (2 f Cfly) |
+| k | the same core run: mean of the ripple factor at 150 uA at both supplies |
+| rising and falling trip | ready_detector alone on a slow VOUT ramp (benches/ready.sp) at the corner's supply |
+| tb | ready_detector alone, EN rising with VOUT rising from ground as the model's own start at the corner (V0, Rout, Cout and t0 above) |
+
+The core run is one transient. The load steps from 50 to 150 uA at 1.08 V, the supply then steps to 1.32 V and the load back to 50 uA. Each level is the mean over the last two phase periods before the next step, and the bench stops if the two periods differ by more than 2 mV. The bench also prints the detector's timer alone (blanking_timer_us, VOUT stepped to 2 VDD at EN). READY comes 0.09 to 0.20 us later on the rising output than on the stepped one, because the VOUT tap follows the output through its divider, so the model uses tb.
+
+### 11.2 Comparison with the transistors
+
+The whole circuit (extracted pump_core, every other block as its schematic) runs one transient in the same bench. VDD ramps up over 1 us, EN rises at 1.2 us with VOUT at ground, and a 100 uA kit mirror loads the output. At 2.6 us the supply steps in 100 ns to the far end of the range, which is 1.08 V at typical and fast_hot and 1.32 V at slow_cold, and the run ends at 3.8 us. The transistors' mean output is taken over the last four switching periods (between rising edges of Q) before the step and before the end, and the bench stops if their two halves differ by more than 2 mV, and the model is driven through the same step with the measured load currents in Icarus (model/supply_step_tb.sv). model.vout_error_mv, which the specification's row model_agreement holds to 30 mV, is the larger of the two windows' errors. The READY time error (model less transistors, from EN) is printed and gates nothing. No comparison point is one that a parameter was fitted on: the core was fitted alone at 50 and 150 uA, and the comparison is the whole circuit with its own clock chain and detector at 100 uA.
+
+The parameters and the agreement are given in the following table, from `signoff sim signoff/fringepump.toml model --corner CORNER --out build/records/model_CORNER` at each corner on this revision, with pump_core as its merged extracted netlist. These are the runs that `make records` makes. The row is met at every corner with a margin of about 27 mV.
+
+| Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | Trim code | 15 | 16 | 14 |
-| V0 (V) | 2.3931 | 2.1524 | 2.6335 |
-| Rout (ohm) | 712.7 | 985.3 | 604.1 |
-| t0 (us) | 0.0739 | 0.0693 | 0.0915 |
-| Ready delay after EN (us) | 0.655 | 0.815 | 0.542 |
-| Ripple at about 155 uA (mV) | 30.94 | 34.45 | 28.97 |
-| Switching frequency (MHz) | 9.919 | 9.758 | 10.067 |
+| f (MHz) | 9.921 | 9.761 | 10.060 |
+| t0 (ns) | 1.9 | 2.7 | 1.5 |
+| Cfly (pF) | 76.05 | 68.44 | 83.66 |
+| a, b (V) | 2.0052, 0.0122 | 1.9977, 0.0032 | 2.0018, 0.0072 |
+| Rout at 1.08 and 1.32 V (ohm) | 805.4, 678.5 | 993.0, 763.3 | 693.8, 615.6 |
+| Rsw at 1.08 and 1.32 V (ohm) | 142.7, 15.7 | 244.5, 14.8 | 99.7, 21.5 |
+| k | 0.368 | 0.427 | 0.341 |
 | Rising and falling trip over VDD | 1.8212, 1.8024 | 1.8206, 1.8017 | 1.8223, 1.8036 |
-| Load on the third step (uA) | 105.59 | 104.56 | 106.48 |
-| Mean VOUT on the third step, transistors (V) | 2.3169 | 2.0444 | 2.5685 |
-| Mean VOUT on the third step, model (V) | 2.3178 | 2.0487 | 2.5692 |
-| Agreement (mV) | 0.84 | 4.32 | 0.64 |
+| Blanking timer alone (us) | 0.494 | 0.649 | 0.383 |
+| tb (us) | 0.620 | 0.847 | 0.474 |
+| Supply of the two windows (V) | 1.20, 1.08 | 1.08, 1.32 | 1.32, 1.08 |
+| Load in the two windows (uA) | 105.6, 104.6 | 104.6, 106.8 | 106.5, 104.7 |
+| VOUT at the corner's supply, transistors and model (V) | 2.3172, 2.3157 | 2.0508, 2.0503 | 2.5688, 2.5695 |
+| VOUT at the far supply, transistors and model (V) | 2.0660, 2.0690 | 2.5548, 2.5524 | 2.0789, 2.0820 |
+| Error at the corner's and the far supply (mV) | -1.56, +3.07 | -0.49, -2.42 | +0.74, +3.07 |
+| READY after EN, transistors and model (us) | 0.707, 0.621 | 0.915, 0.847 | 0.571, 0.475 |
+| READY time error (us) | -0.086 | -0.068 | -0.096 |
+| vout_error_mv | 3.07 | 2.42 | 3.07 |
 
-The load mirror gives 54, 155 and 105 uA on the three steps, and the model is driven with the measured currents.
+The model's output differs from the transistors' by at most 3.1 mV at either supply. Its READY comes 0.07 to 0.10 us early. The cause was not traced. The detector's bias comes from the oscillator in the whole circuit and from a bench mirror in its own runs, and the transistors' output rises in steps of one half period where the model's is a single pole.
 
-The records that are too long for CI (the output from 0 to 300 uA and 20 sleep and wake cycles at each corner) use the model through `make model-records` and are kept in doc/model_records.md. The model has no blanking timer of its own beyond the ready delay, so after a short sleep with VOUT still above the trip it asserts READY as soon as that delay has passed.
+The model takes both trips from the ready deck's run, never from constants. The planted fault ready_divider_unit_width (unit RO6 of the detector's VOUT divider drawn at twice its width) moves the rising trip from 1.821 to 1.705 VDD at typical. READY then rises before the deck's slow window (1.78 to 1.89 VDD), so the deck prints no rising trip and ready_threshold fails. The model bench's figure rise_ratio, the model's own rising trip, goes with it: the bench stops with "the ready run left no trip_ratio" and prints no vout_error_mv. CI reruns only ready_threshold under this fault, and the model bench was not run under it (the trip was checked on the ready deck alone with the patched schematic).
+
+### 11.3 Model of the macro
+
+model/fringepump_model_top.sv holds the pump model, an oscillator model and the trim sequencer's RTL (rtl/trim_sequencer.sv) behind the macro's pins. Its ports are listed in the following table.
+
+| Port | Type | Description |
+|---|---|---|
+| VDD | real input | supply in volts |
+| EN | input | high runs the pump |
+| IBIAS | input | high with the reference current on |
+| FUSE[4:0] | input | fuse code |
+| TEST, TRIM_START, REF_CLK | input | as on the macro |
+| IOUT | real input | load current drawn from VOUT in amperes, which stands for the load |
+| VOUT | real output | output in volts |
+| READY, TRIM_CODE[4:0], TRIM_DONE | output | as on the macro |
+
+The oscillator model runs at twice the switching frequency of the transistor sweep at typical (tests/cases/oscillator_codes_typical.txt, made by `make oscillator-codes` and read at the start of a simulation through +oscillator_codes) only while EN is high and IBIAS is on. TEST selects the sequencer's code, otherwise FUSE[4:0], as trim_select does. While TEST is low the sequencer is held in reset and TRIM_CODE and TRIM_DONE are low. The pump uses the fit at typical.
+
+The testbench model/trim_procedure_tb.sv runs the procedure of section 10 on this model in Icarus and checks itself (bench trim_procedure of signoff/review_cases.toml, `make trim-procedure`). The search returns TRIM_CODE 15, which is the code of the ngspice trim search at typical (tests/cases/trim_search_typical.txt), with TRIM_DONE 113 us after TRIM_START. With the code on FUSE[4:0] the switching frequency is 9.92 MHz, and a second search returns the same code. With IBIAS off, and again with EN low, no TRIM_DONE comes within 200 us of TRIM_START. All 17 checks pass.
+
+The records that are too long for CI (the output from 0 to 300 uA and 20 sleep and wake cycles at each corner) use the model with the parameters of the runs above through `make model-records` and are kept in doc/model_records.md. The curves of section 6 that use the model bench were made again from the same runs by `make plots`, and the efficiency curve is now efficiency at 100 uA against supply (datasheet_efficiency_supply.png), because the bench no longer steps the load in the whole circuit.
 
 ## 12. Runs and what was not run
 
