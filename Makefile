@@ -89,6 +89,7 @@ trim-search-case: netlists
 
 # sequencer testbench and reset test in Icarus
 SEQUENCER_OUT ?= build/sequencer
+TRIM_PROCEDURE_OUT ?= build/trim_procedure
 
 sequencer:
 	@mkdir -p $(SEQUENCER_OUT)
@@ -103,6 +104,12 @@ en-threshold: netlists
 	  signoff sim records/records.toml ready_en_threshold --corner $$corner --at vdd=1.08,1.32 \
 	    --out $(EN_THRESHOLD_OUT)/$$corner || exit 1; \
 	done
+
+# datasheet trim procedure on the model of the macro in Icarus
+.PHONY: trim-procedure
+trim-procedure:
+	@mkdir -p $(TRIM_PROCEDURE_OUT)
+	SIGNOFF_DIR=$(TRIM_PROCEDURE_OUT) python3 benches/trim_procedure.py
 
 # model bench at each corner, kept for the datasheet and the model records
 .PHONY: records model-records plots
@@ -125,11 +132,15 @@ records: netlists merged
 
 # load sweep and sleep-wake records of the model, too long for CI
 model-records:
+	@test -d $(RECORDS_OUT) || { echo "no $(RECORDS_OUT): run make records first"; exit 1; }
 	python3 model/records.py $(RECORDS_OUT) > build/model_records.md
 	mv build/model_records.md doc/model_records.md
 
 # datasheet curves
+# matplotlib is not on the machine image, so it is installed when missing.
 plots:
+	@test -d $(RECORDS_OUT) || { echo "no $(RECORDS_OUT): run make records first"; exit 1; }
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install matplotlib
 	python3 doc/plots.py $(RECORDS_OUT) doc
 
 # trim sequencer through the stock OpenROAD flow, its timing and its SPICE netlist
