@@ -111,11 +111,11 @@ The stretch rows of the specification are printed by sign-off and gate nothing.
 
 ## 6. Typical curves
 
-The curves below come from the model bench (`make records`, one run at each corner on the commit of section 12, which gives the same figures as the CI run) and from the model driven with the parameters of those runs. Output against load is the model's settled output from 0 to 300 uA, with the transistors' mean output on the three steps of the model bench as dots.
+The curves below come from the model bench (`make records`, one run at each corner on the commit of section 12, which gives the same figures as the CI run) and from the model driven with the parameters of those runs. Output against load is the model's settled output at the corner's supply from 0 to 300 uA, with the transistors' mean output at 100 uA as dots.
 
 ![Output against load](datasheet_output_load.png)
 
-The start-up from enable is the transistors' output at 50 uA with READY at each corner, and the model at typical.
+The start-up from enable is the transistors' output at 100 uA with READY at each corner, and the model at typical.
 
 ![Start-up](datasheet_start_up.png)
 
@@ -123,9 +123,9 @@ Frequency against code is the switching frequency of the transistor oscillator, 
 
 ![Frequency against code](datasheet_frequency_code.png)
 
-Efficiency against load counts every block and the reference current, on the three steps of the model bench.
+Efficiency at 100 uA against supply counts every block and the reference current, from the whole-circuit run of the model bench.
 
-![Efficiency against load](datasheet_efficiency_load.png)
+![Efficiency against supply](datasheet_efficiency_supply.png)
 
 ## 7. Layout
 
