@@ -53,6 +53,7 @@ export CTS_BUF_DISTANCE = 50
 # ------------------------------------------------------------------------------
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Filler cells go in after detailed routing, which never sees them, so the
-# platform's decap cells are left out of the list.
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# The platform's filler step runs after detailed routing, which never sees its
+# cells, so the decap cells go in earlier through the detailed router's hook.
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/decap.tcl
+export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2

@@ -19,6 +19,7 @@ SOURCES = [
     "flow/constraint.sdc",
     "flow/make_tracks.tcl",
     "flow/fastroute.tcl",
+    "flow/decap.tcl",
     "flow/timing.tcl",
 ]
 
