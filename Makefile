@@ -116,7 +116,8 @@ plots:
 
 # trim sequencer through the stock OpenROAD flow, its timing and its SPICE netlist
 FLOW_SOURCES := rtl/trim_sequencer.sv flow/run.sh flow/config.mk flow/constraint.sdc \
-                flow/make_tracks.tcl flow/fastroute.tcl flow/timing.tcl flow/netlist.py
+                flow/make_tracks.tcl flow/fastroute.tcl flow/decap.tcl flow/timing.tcl \
+                flow/cdl.tcl flow/spice.py
 
 .PHONY: flow
 flow: build/trim_sequencer.spice

@@ -10,6 +10,7 @@ netlist=$(realpath -m "${FLOW_NETLIST:-$root/build/trim_sequencer.spice}")
 cores=${NUM_CORES:-2}
 kit_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 kit_spice=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+kit_cdl=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 
 : "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts/flow}"
 
@@ -43,4 +44,9 @@ for corner in slow fast; do
 done
 
 # standard-cell netlist
-python3 "$root/flow/netlist.py" "$results/6_final.v" "$kit_spice" "$netlist"
+CDL_DB=$results/6_final.odb \
+CDL_MASTERS=$kit_cdl \
+CDL_OUT=$results/6_final.cdl \
+  openroad -exit -no_init -no_splash "$root/flow/cdl.tcl" > "$reports/cdl.log"
+python3 "$root/flow/spice.py" "$results/6_final.cdl" "$results/6_final.spef" \
+  "$kit_cdl" "$kit_spice" "$netlist"
