@@ -12,6 +12,8 @@ T {drives ten gates and the header} 70 -240 0 0 0.2 0.2 {}
 T {sequencer supply header} 240 -420 0 0 0.25 0.25 {}
 T {thick oxide leaks about two decades less than thin when off;
 wide for a small drop at the sequencer current at slow_cold} 240 -140 0 0 0.2 0.2 {}
+T {VTEST decoupling beside the sequencer's decap cells,
+for the charge of the counter's largest carry} 240 -20 0 0 0.2 0.2 {}
 T {bit 0: TEST ? SEARCH0 : FUSE0} 620 -420 0 0 0.25 0.25 {}
 T {TEST low opens this stack, so a floating SEARCH draws no current} 620 -20 0 0 0.2 0.2 {}
 T {bit 1: TEST ? SEARCH1 : FUSE1} 620 40 0 0 0.25 0.25 {}
@@ -553,7 +555,7 @@ C {devices/lab_pin.sym} 2020 1540 0 1 {name=l84 sig_type=std_logic lab=fuse4_b}
 C {devices/lab_pin.sym} 2020 1590 0 1 {name=l85 sig_type=std_logic lab=TRIM4}
 C {sg13g2_pr/sg13_lv_pmos.sym} -40 -300 0 0 {name=MP5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -40 -200 0 0 {name=MN5 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 -250 0 0 {name=MH l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 -250 0 0 {name=MH l=0.45u w=120u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 -300 0 1 {name=MP0a l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -300 0 0 {name=MP0b l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -200 0 0 {name=MN0a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -614,3 +616,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1540 0 0 {name=MP4e l=0.13u w=0.4u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1540 0 1 {name=MP4f l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1640 0 0 {name=MN4e l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1740 0 0 {name=MN4f l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 100 0 0 {name=CT1 model=cap_cmim w=74u l=74u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 70 3 1 {name=lct1a sig_type=std_logic lab=VTEST}
+C {devices/lab_pin.sym} 280 130 1 1 {name=lct1b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 360 100 0 0 {name=CT2 model=cap_cmim w=74u l=74u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 70 3 1 {name=lct2a sig_type=std_logic lab=VTEST}
+C {devices/lab_pin.sym} 360 130 1 1 {name=lct2b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 440 100 0 0 {name=CT3 model=cap_cmim w=74u l=74u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 440 70 3 1 {name=lct3a sig_type=std_logic lab=VTEST}
+C {devices/lab_pin.sym} 440 130 1 1 {name=lct3b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 520 100 0 0 {name=CT4 model=cap_cmim w=74u l=74u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 70 3 1 {name=lct4a sig_type=std_logic lab=VTEST}
+C {devices/lab_pin.sym} 520 130 1 1 {name=lct4b sig_type=std_logic lab=VSS}
