@@ -136,7 +136,7 @@ The sequencer's figures are given in the following table.
 
 | Figure | Value |
 |---|---|
-| Cells after the flow | 581 standard cells, 77 flip-flops, 26 clock buffers |
+| Cells after the flow | 581 standard cells, 77 flip-flops, 26 clock buffers, 697 decap cells |
 | Die | 172.1 x 172.1 um, 49% utilisation |
 | Setup slack, slow and fast Liberty | 21.9 ns, 23.6 ns |
 | Hold slack, slow and fast Liberty | 0.297 ns, 0.095 ns |
@@ -145,6 +145,14 @@ The sequencer's figures are given in the following table.
 | VTEST in power-down at fast_hot | 0.05 mV |
 
 The clocks are constrained at 25 ns (osc_clk) and 1000 ns (ref_clk), asynchronous to each other, with each crossing bounded by one oscillator period and TRIM_START's path false, because it reaches only the reset synchronisers.
+
+The sequencer runs from VTEST, which an HV PMOS header of 120/0.45 um in trim_select feeds from VDD while TEST is high. VTEST is decoupled by the 697 decap cells that the flow places in the sequencer and by four cap_cmim units of 74 x 74 um in trim_select, about 52 pF in all at slow_cold. Its timing is signed off at the 1.08 V Liberty, so VTEST must stay within 5% of VDD. The worst edge is the counter's carry from 1023 to 1024, on which every count bit toggles, with a reference clock edge on the same oscillator edge. The VTEST testbench runs the routed netlist with its wire loads from the flow's SPEF behind the header, from count 1019 through that carry, with both clocks fed through 1 kohm with 1 ns edges. Its results are given in the following table (`make vtest`, record in records/vtest.txt).
+
+| Figure | typical | slow_cold |
+|---|---|---|
+| Lowest VTEST | 1.161 V (96.8% of 1.2 V) | 1.044 V (96.7% of 1.08 V) |
+| Charge from the header over the carry edge's cycle | 2.93 pC | 2.48 pC |
+| Charge from the header over the cycle before it | 1.07 pC | 0.90 pC |
 
 ## 10. Trim procedure
 
@@ -192,7 +200,7 @@ Every figure of sections 5, 9 and 11 comes from one run of .ci/run on a fresh cl
 The following were not run, and no figure in this datasheet rests on them.
 
 - The trim procedure of section 10 was not simulated end to end with the transistor oscillator and the routed sequencer together. The sequencer testbench drives the RTL with a model oscillator whose frequency against code is the transistor sweep of section 6, and one of its cases checks that it picks the same code as the ngspice trim search.
-- The routed sequencer was simulated in SPICE only unpowered, in the power-down bench. Its timing comes from OpenSTA on the flow's parasitics, one extraction corner for both timing corners, and no gate-level simulation with delays was run.
+- The routed sequencer was simulated in SPICE unpowered in the power-down bench, and powered only over the five oscillator edges of the VTEST testbench, at typical and slow_cold. fast_hot was not run there, and the testbench holds trim_select and the sequencer alone, with the oscillator replaced by a clock source. Its timing comes from OpenSTA on the flow's parasitics, one extraction corner for both timing corners, and no gate-level simulation with delays was run.
 - Only pump_core is drawn. The other blocks and the reservoir are schematics with estimated wire loads, and the macro has no layout of its own, so no DRC, LVS or extraction of the whole macro was run.
 - No noise analysis and no latch-up or substrate-injection simulation was run. In the first cycles after EN the switch wells of the extracted core forward-bias for a few nanoseconds (signoff/pending, core_well_forward_bias).
 - Mismatch samples were run only where the specification asks for them (ready trips and trimmed frequency).

@@ -2,7 +2,7 @@
 
 ## 1. Observation
 
-The first run of the VTEST testbench (`signoff sim records/records.toml vtest`, benches/vtest.sp) put the routed sequencer behind the 40/0.45 um header of trim_select, with the 697 decap cells that the flow now places (22.5 pF at slow_cold) and its wire loads from the SPEF. It started at count 1019 and ran through the carry from 1023 to 1024, with a rising edge of the reference clock on the same oscillator edge. VTEST fell to 1.1148 V at typical (92.9% of VDD) and to 1.0033 V at slow_cold (92.9%), against the 95% that the 1.08 V Liberty of the sign-off needs.
+The first run of the VTEST testbench (`signoff sim records/records.toml vtest`, benches/vtest.sp) put the routed sequencer behind the 40/0.45 um header of trim_select, with the 697 decap cells that the flow now places (22.5 pF at slow_cold, from a small-signal run of one decap_8 and one decap_4 at ss and -40 C, 34.7 and 17.6 fF) and its wire loads from the SPEF. It started at count 1019 and ran through the carry from 1023 to 1024, with a rising edge of the reference clock on the same oscillator edge. VTEST fell to 1.1148 V at typical (92.9% of VDD) and to 1.0033 V at slow_cold (92.9%), against the 95% that the 1.08 V Liberty of the sign-off needs.
 
 ## 2. Cause
 
@@ -10,7 +10,7 @@ The cycle of the carry edge drew 2.86 pC from the header at typical and 2.32 pC 
 
 ## 3. Fix
 
-Four 74 x 74 um cap_cmim units were added on VTEST in trim_select (29.6 pF at slow_cold), and the header was widened to 120/0.45 um so that 57 uA drops about 15 mV at slow_cold (71 uA per 50 mV for 40 um). The decap cells of the flow were kept, because they sit on VTEST behind the header and add no power-down current. The attempts are listed below, each at both corners of the testbench.
+Four 74 x 74 um cap_cmim units were added on VTEST in trim_select (29.6 pF at slow_cold, 7.40 pF a unit in the same run), and the header was widened to 120/0.45 um so that 57 uA drops about 15 mV at slow_cold (71 uA per 50 mV for 40 um). The decap cells of the flow were kept, because they sit on VTEST behind the header and add no power-down current. The attempts are listed below, each at both corners of the testbench.
 
 | Attempt | Header | Decoupling on VTEST | Lowest VTEST, typical | Lowest VTEST, slow_cold |
 |---|---|---|---|---|
