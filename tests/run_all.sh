@@ -13,10 +13,10 @@ unit_status=${PIPESTATUS[0]}
 [ "$unit_status" -eq 0 ] || status=1
 
 # sign-off of every configuration
-# signoff queues runs in the order of the rows, so the macro's last runs (one
-# no-load run) leave most cores idle. The macro therefore takes seven cores and
-# the other configurations run one after another on the eighth. Each log is
-# printed whole once its run has ended.
+# signoff queues runs in the order of the rows, so the macro's last runs leave
+# cores idle. The macro therefore takes six cores and every other
+# configuration one core of its own, all at once. Each log is printed whole
+# once every run has ended.
 run_config() {
   local config=$1 cores=$2 log
   log="build/$(basename "$config" .toml).signoff.log"
@@ -35,12 +35,16 @@ for config in signoff/*.toml; do
   others+=("$config")
 done
 
-run_config "$macro" 7 &
-macro_pid=$!
+pids=()
+run_config "$macro" 6 &
+pids+=($!)
 for config in "${others[@]}"; do
-  run_config "$config" 1 || status=1
+  run_config "$config" 1 &
+  pids+=($!)
 done
-wait "$macro_pid" || status=1
+for pid in "${pids[@]}"; do
+  wait "$pid" || status=1
+done
 
 for config in "$macro" "${others[@]}"; do
   echo "=== signoff run $config"
