@@ -27,7 +27,21 @@ ctrim4    trim_code4 0 20f
 ctrimdone trim_done  0 20f
 
 * leaf cells on separate ammeters, from a supply of their own
-vsup_share    vdd_share 0 pwl(0 0 1u {vdd})
+* The share supply ramps like vsup, with a corner every 20 ns. Each corner is
+* a breakpoint of the whole transient, so no step during the ramp is longer
+* than 20 ns. With longer steps at slow_cold the Newton iterates of the idle
+* select and sequencer can run away to NaN and stop the run.
+vsup_share    vdd_share 0 pwl(0 0 20n {vdd*1/50} 40n {vdd*2/50} 60n {vdd*3/50}
++ 80n {vdd*4/50} 100n {vdd*5/50} 120n {vdd*6/50} 140n {vdd*7/50} 160n {vdd*8/50}
++ 180n {vdd*9/50} 200n {vdd*10/50} 220n {vdd*11/50} 240n {vdd*12/50} 260n {vdd*13/50}
++ 280n {vdd*14/50} 300n {vdd*15/50} 320n {vdd*16/50} 340n {vdd*17/50} 360n {vdd*18/50}
++ 380n {vdd*19/50} 400n {vdd*20/50} 420n {vdd*21/50} 440n {vdd*22/50} 460n {vdd*23/50}
++ 480n {vdd*24/50} 500n {vdd*25/50} 520n {vdd*26/50} 540n {vdd*27/50} 560n {vdd*28/50}
++ 580n {vdd*29/50} 600n {vdd*30/50} 620n {vdd*31/50} 640n {vdd*32/50} 660n {vdd*33/50}
++ 680n {vdd*34/50} 700n {vdd*35/50} 720n {vdd*36/50} 740n {vdd*37/50} 760n {vdd*38/50}
++ 780n {vdd*39/50} 800n {vdd*40/50} 820n {vdd*41/50} 840n {vdd*42/50} 860n {vdd*43/50}
++ 880n {vdd*44/50} 900n {vdd*45/50} 920n {vdd*46/50} 940n {vdd*47/50} 960n {vdd*48/50}
++ 980n {vdd*49/50} 1u {vdd})
 vshare_select vdd_share vdd_select dc 0
 vshare_osc    vdd_share vdd_osc    dc 0
 vshare_div    vdd_share vdd_div    dc 0
