@@ -41,3 +41,14 @@ The following table gives the runs with the cornered ramp.
 | benches/stall_powerdown.sp | stop at 0.3470 us | runs through |
 | bench at the crossing corner, by hand, 1 ms | stop at 0.3236 us | runs through, 144 s |
 | same with 50 ns corners, 1 ms | | runs through, 133 s |
+| bench at the crossing corner, signoff sim | stop at 0.3236 us | idd_na = 4.098 nA |
+
+Because the stop point is chaotic, the cornered ramp was also tried on variants that stopped at other points. The bench without its spare copy (stopped at 0.3470 us), its variant with only trim_select, sequencer, ready detector and reservoir (0.3470 us) and the bench with the fuse code rising with the supply instead of standing at 1.08 V from the start (stopped at 0.3196 us) all ran through 3 us with 20 ns corners. The fuse code rising with the supply was the first mend tried, and it did not remove the stop. KLU and rshunt=1e12 each let the bench pass 3 us once, but neither limits the step that starts the runaway, so neither was kept.
+
+The crossing run is `signoff sim crossings/crossings.toml powerdown --corner slow_cold_hv_plus_50mv`, and its late window gives 4.098 nA against 4.176 nA in the early window, with the core's share at 3.92 nA. At typical the corners move no figure. `signoff sim signoff/fringepump.toml powerdown --corner typical` gives idd_na = 11.109 nA with and without them, every block's share agrees to 0.1 pA, and the analysis took 139 s against 131 s.
+
+## 5. Other runs named in the same junction
+
+Two whole-circuit runs at fast_hot from an operating point (EN at 2 us, fuse code 16) had stopped at 4.929 us with the p-well to nBuLay diode of xbox1 named. Those runs limit every step to 0.2 ns and hold no slow ramp, so the cornered ramp does not apply to them. The runs no longer stop on the merged extracted core, and the review case op_start keeps one of them at fast_hot (`signoff sim signoff/review_cases.toml op_start --corner fast_hot`), which gives 2.559 V at its lowest 3 to 4 us after EN and READY 0.553 us after EN. As in the power-down bench, the named diode is no evidence of the cause, and the earlier stops fit the clock chain's stall better.
+
+The trim crossing at ss with both passives low (`signoff sim crossings/crossings.toml trim --corner ss_passives_low`) still fails as before. The search ends at code 9 (9.99 MHz), the corner run at that code finds no whole period, and its rerun stops at its first time point with node en named. That is the oscillator's own stall at an edge, which a bound on ramp steps does not touch.
