@@ -16,17 +16,19 @@ Each variant below is the bench's deck at that corner with one change, run by ha
 | same, without pump_wells | stop at 0.3470 us, node en named |
 | same, without oscillator, divider and phase generator | stop at 0.3470 us, node en named |
 | same, with only trim_select, sequencer and ready detector | stop at 0.3470 us, node en named |
+| same, with the detector's VOUT divider or timer resistors ideal | stop at 0.3470 us |
+| same, with the detector's VDD divider (RR1 to RR3) ideal | runs through |
 | without the routed sequencer | runs through |
 | trim_select and sequencer alone | runs through |
 | bench with a 50 ns maximum step | runs through |
 
-The stop needs no well junction. With pump_wells removed the run stops at the same time as with it, and the device or node named in the message changes with unrelated edits. ngspice names whichever device or node last failed its convergence check, which here is not where the run went wrong. The sequencer sets the step sequence, since its idle cells dominate the truncation error, and every variant that kept it took the same steps up to the stop.
+The stop needs no well junction. It needs the sequencer, and it went away when three kit resistors of the ready detector were swapped for ideal ones, a change far from where the runaway starts (section 3) that alters the matrix and the Newton path. With pump_wells removed the run stops at the same time as with it, and the device or node named in the message changes with unrelated edits. ngspice names whichever device or node last failed its convergence check, which here is not where the run went wrong. The sequencer sets the step sequence, since its idle cells dominate the truncation error, and every variant that kept it took the same steps up to the stop.
 
 ## 3. Cause
 
 The kit's PSP model was recompiled with a print of every evaluation whose terminal voltages left a 5 V range or whose currents or charges were not numbers, and the smallest stopping variant was run with it. The step that failed went from 0.347 us to 0.487 us. Within its Newton iterations the drains of the bit-4 output stage of trim_select reached -547 V, the SEARCH4 output buffer of the unpowered sequencer followed, and the iterates grew to 1e14 V until the drain junction of a sequencer flip-flop returned NaN. A copy of the R3 resistor model with the same print showed every resistor of the ready detector settled within a few iterations, so the runaway lay in the idle logic and its select.
 
-At -40 C and a supply below 0.5 V every transistor of trim_select and of the sequencer (whose own rail VTEST sits at about 5 mV behind its header) is far below threshold, so their nodes are held by capacitance alone. A long step lets the first Newton iterate of these PSP devices leave the physical range, and ngspice starts every shorter retry from the last iterate instead of the last accepted point. After a NaN no retry can converge, and the step falls to 1.25e-18 s. This is the same failure as the clock chain's stall (Clock chain: "timestep too small" traced to the oscillator), met here in idle logic on a slow supply ramp instead of at an oscillator edge. Why the PSP Jacobian gives such a large first iterate at this bias was not traced.
+At -40 C and a supply below 0.5 V every transistor of trim_select and of the sequencer (whose own rail VTEST sits at about 5 mV behind its header) is far below threshold, so their nodes are held by capacitance alone. On a long step the Newton iterates of these PSP devices can leave the physical range, and ngspice starts every shorter retry from the last iterate instead of the last accepted point. After a NaN no retry can converge, and the step falls to 1.25e-18 s. This is the same failure as the clock chain's stall (Clock chain: "timestep too small" traced to the oscillator), met here in idle logic on a slow supply ramp instead of at an oscillator edge. Why the PSP Jacobian sends the iterates so far at this bias was not traced.
 
 ## 4. Fix
 
