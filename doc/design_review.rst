@@ -296,11 +296,51 @@ undrawn, is planned for the next revision.
      - row well_ties (signoff/pump_core.toml, at most 0) and the fault
        isolbox_ring_via, which drops the ring vias and is caught by it
    * - M2
-     - MODEL_M2
+     - V0 was a constant and VDD entered only READY, so at typical, 1.08 V
+       and 100 uA the model gave 2.322 V against 2.053 V. The agreement row
+       compared a staircase step with a line through two steps of the same
+       run and could not fail, and the READY delay was copied from it.
+     - high
+     - V0 = a VDD - b and Rout = 1/(2 f Cfly) + Rsw(VDD) are fitted from
+       pump_core alone at 1.08 and 1.32 V and 50 and 150 uA with bench
+       phases at the trimmed period, t0 from the clock chain, both trips
+       and the blanking time from the detector's own runs. One whole-circuit
+       run at 100 uA is compared at the corner's supply and after a step to
+       the far end of the range. A model of the macro at its pins runs the
+       datasheet's trim procedure in Icarus.
+     - model bench at every corner, row model_agreement (2.4 to 3.1 mV);
+       trim_procedure bench and row in review_cases
    * - M3
-     - STALL_M3
+     - Held-out whole-circuit runs at fast_hot from an operating point, and
+       a power-down crossing run at slow_cold with both HV thresholds 50 mV
+       up, stopped with "timestep too small" naming a well junction of
+       pump_wells.
+     - medium
+     - No junction is involved: the power-down stop came at the same time
+       with pump_wells removed. On a slow supply ramp at -40 C the Newton
+       iterates of the idle trim logic run away to NaN on long steps, and
+       ngspice retries from that iterate. The power-down bench's ramp has a
+       breakpoint every 20 ns, and every junction stays in every deck
+       (doc/notes/benches-powerdown-ramp-stall.md, benches/stall_powerdown.sp).
+       The fast_hot runs no longer stop; a pump run at fast_hot that
+       stopped in steady pumping runs through with rshunt
+       (doc/notes/benches-pump-stall-rshunt.md).
+     - op_start bench, row op_start_output at fast_hot (review_cases);
+       `signoff sim crossings/crossings.toml powerdown --corner
+       slow_cold_hv_plus_50mv` (4.098 nA); signoff/pending rows
+       sim_ramp_step_runaway and sim_pump_stall
    * - M4
-     - VTEST_M4
+     - The sequencer never ran on VTEST. At the counter's carry from 1023
+       to 1024, with a reference edge on the same oscillator edge, the
+       routed netlist pulled VTEST to 92.9% of VDD at typical and slow_cold
+       behind the 40 um header with the flow's decap cells.
+     - medium
+     - The flow places decap cells on VTEST before detailed routing, and
+       trim_select's header is 120/0.45 um with four 74 x 74 um cap_cmim
+       units on VTEST. The lowest VTEST is 96.8% of VDD at typical and
+       96.7% at slow_cold (doc/notes/sequencer-vtest-droop.md).
+     - `make vtest` (records/vtest.txt and datasheet section 9);
+       powerdown_current with the new header
    * - M5
      - Magic lists every finger as a device, 235 instances for 76, and the
        core bench took about 165 s per run against 55 s on the schematic.
@@ -342,7 +382,16 @@ undrawn, is planned for the next revision.
        reservoir and the top level with its LEF.
      - signoff/pending rows ready_detector_drawn and oscillator_drawn
    * - M9
-     - FLOW_M9
+     - `signoff run` never ran the flow, and the routed netlist for SPICE
+       came from a hand-written parser of the routed Verilog that dropped
+       the physical-only cells.
+     - low
+     - The flow bench runs flow/run.sh in its own folder and fails when its
+       netlist differs from the one that `make flow` built for the
+       power-down bench. The netlist comes from write_cdl with the kit's
+       CDL, with every cell's pin order checked against the kit's SPICE and
+       the wire loads from the SPEF.
+     - rows flow_routing, flow_slack_slow and flow_slack_fast in CI
    * - M10
      - At slow_cold with EN high at 1.08 V and VDD at 1.32 V, READY stayed
        low for 2.99 of 3 us and the rising trip moved to 2.11 VDD, because
