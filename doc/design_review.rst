@@ -240,7 +240,9 @@ sequencer and its procedure.
        divider and phase generator and runs one whole-circuit transient per
        corner with a load staircase of 50, 150 and 100 uA. V0 and Rout come
        from the first two steps, t0 and the READY delay from the start, and
-       the model is compared on the third step.
+       the model is compared on the third step. The review of the built
+       macro (M2) showed that this comparison could not fail, and the bench
+       was replaced.
      - bench model in signoff/fringepump.toml, row model_agreement, and the
        CPU time table of README.md
    * - W4
