@@ -133,6 +133,16 @@ module trim_procedure_tb;
     ref_running = 1'b0;
   endtask
 
+  task automatic expect_no_done(input string label);
+    TEST = 1'b1;
+    ref_running = 1'b1;
+    #5000;
+    done_seen  = 1'b0;
+    TRIM_START = 1'b1;
+    #(DONE_US * 1000);
+    check(!done_seen, $sformatf("%s: no TRIM_DONE within 200 us of TRIM_START", label));
+  endtask
+
   task automatic power_down();
     EN    = 1'b0;
     IBIAS = 1'b0;
@@ -163,13 +173,7 @@ module trim_procedure_tb;
     // reference current off: the oscillator stops and no code is offered
     power_down();
     EN = 1'b1;
-    TEST = 1'b1;
-    ref_running = 1'b1;
-    #5000;
-    done_seen  = 1'b0;
-    TRIM_START = 1'b1;
-    #(DONE_US * 1000);
-    check(!done_seen, "IBIAS off: no TRIM_DONE within 200 us of TRIM_START");
+    expect_no_done("IBIAS off");
     check(READY === 1'b0, "IBIAS off: READY low");
     TRIM_START  = 1'b0;
     TEST        = 1'b0;
@@ -178,13 +182,7 @@ module trim_procedure_tb;
     // EN low: the oscillator stops and no code is offered
     power_down();
     IBIAS = 1'b1;
-    TEST = 1'b1;
-    ref_running = 1'b1;
-    #5000;
-    done_seen  = 1'b0;
-    TRIM_START = 1'b1;
-    #(DONE_US * 1000);
-    check(!done_seen, "EN low: no TRIM_DONE within 200 us of TRIM_START");
+    expect_no_done("EN low");
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
