@@ -7,6 +7,12 @@
 * moves both earlier for the trim search. vtrimdelta lets the trim search run
 * the part at 1.2 V whatever the corner's supply.
 
+* rshunt puts 1e-12 S from every node to ground. The pump bench at fast_hot
+* stopped with "timestep too small" in steady pumping without it, and the
+* oscillator's own trim runs fail their operating point at slow_cold with it,
+* so it stays with the whole-circuit benches.
+.option rshunt=1e12
+
 * supply
 vsup       vdd_ramp 0    pwl(0 0 1u {vdd})
 vtrimdelta vdd      vdd_ramp dc 0

@@ -25,7 +25,7 @@ The signal flow in normal operation is shown below.
       +----------------+----> READY (VOUT above 1.75 VDD)
 ```
 
-The leaf cells are xschem schematics in xschem/, one cell a file, drawn with wires along their signal paths. spice/fringepump.spice holds the analog top level fringepump_analog, which instantiates them with the 90 pF reservoir, and the macro fringepump, which adds the trim sequencer on its VTEST rail. The sequencer is rtl/trim_sequencer.sv, taken through the stock OpenROAD flow on sg13g2_stdcell by flow/run.sh, and its routed netlist is written as the kit's standard-cell SPICE to build/trim_sequencer.spice. The whole-circuit benches hold fringepump_analog alone, because the sequencer is unpowered outside test mode, and the power-down bench holds the whole macro. pump_core is also drawn (layout/pump_core.py), and every bench of the macro simulates its extracted netlist. Magic extracts no well junction, so pump_core brings its four switch wells out as ports, and the junction cell spice/pump_wells.spice (the kit's isolbox for each isolated p-well, a deep n-well junction for each transfer-switch n-well) stands beside it in every deck. model/fringepump_model.sv is a real-number model of the pump, and doc/datasheet.md is the datasheet.
+The leaf cells are xschem schematics in xschem/, one cell a file, drawn with wires along their signal paths. spice/fringepump.spice holds the analog top level fringepump_analog, which instantiates them with the 90 pF reservoir, and the macro fringepump, which adds the trim sequencer on its VTEST rail. The sequencer is rtl/trim_sequencer.sv, taken through the stock OpenROAD flow on sg13g2_stdcell by flow/run.sh, and its routed netlist is written by the flow's write_cdl with the kit's CDL and converted to build/trim_sequencer.spice with its wire loads. It runs on VTEST behind a 120 um HV PMOS header in trim_select, decoupled by the flow's decap cells and four cap_cmim units. The whole-circuit benches hold fringepump_analog alone, because the sequencer is unpowered outside test mode, and the power-down bench holds the whole macro. pump_core is also drawn (layout/pump_core.py), and every bench of the macro simulates its extracted netlist, with the parallel fingers that Magic lists one by one merged into one device each (`make merged`, layout/merge_fingers.py). Magic extracts no well junction, so pump_core brings its four switch wells out as ports, and the junction cell spice/pump_wells.spice (the kit's isolbox for each isolated p-well, a deep n-well junction for each transfer-switch n-well) stands beside it in every deck. model/fringepump_model.sv is a real-number model of the pump whose output follows the supply and the switching frequency, model/fringepump_model_top.sv holds it with an oscillator model and the sequencer RTL behind the macro's own pins, and doc/datasheet.md is the datasheet.
 
 ## 2. Results
 

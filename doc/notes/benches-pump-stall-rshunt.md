@@ -20,4 +20,6 @@ A deck that reruns its transient after a stop does not help, because signoff voi
 
 ## 3. Fix
 
-Every configuration's options carry rshunt=1e12, which puts 1e-12 S from each node to ground (1.3 pA at the highest supply, a few nA over the macro's nodes against the 500 nA power-down limit). It does not remove the cause, which is the runaway of Newton iterates in the PSP devices that the power-down stall showed, but it ran this deck through with every figure within its noise. signoff/pending keeps the stall as a risk of any whole-circuit run.
+benches/whole_circuit.inc, which every whole-circuit deck includes (pump, noload, powerdown, op_start and the model bench's whole-circuit run), sets rshunt=1e12, which puts 1e-12 S from each node to ground (1.3 pA at the highest supply). In a CI run at commit 83b902b with rshunt in every configuration instead, every whole-circuit run went through, the pump bench at fast_hot gave 2.55693 V, and the power-down current rose from 235.75 to 236.08 nA. The same run lost 8 of the 120 trim runs and the model bench's clock-chain run at slow_cold, whose corner runs start from an operating point that no longer converged with rshunt, so the option was moved to the whole-circuit decks alone.
+
+It does not remove the cause, which is the runaway of Newton iterates in the PSP devices that the power-down stall showed, but changes the step sequence. signoff/pending keeps the stall as a risk of any whole-circuit run.
