@@ -91,7 +91,7 @@ The shortest bench of each block was also run once at the crossings of the range
 
 ## 3. Set-up
 
-The project needs the `signoff` command, installed on the machine, together with ngspice, xschem, KLayout, Magic, netgen, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenSTA, OpenROAD-flow-scripts in $FLOW_HOME and the IHP SG13G2 PDK under $PDK_ROOT. `make plots` also needs matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs the `signoff` command, installed on the machine, together with ngspice, xschem, KLayout, Magic, netgen, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenSTA, OpenROAD-flow-scripts in $FLOW_HOME and the IHP SG13G2 PDK under $PDK_ROOT. `make plots` also needs matplotlib, which it installs from PyPI when it is missing. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 The make targets are listed below.
 
@@ -99,10 +99,14 @@ The make targets are listed below.
 |---|---|
 | `make netlists` | netlists every schematic into build/ |
 | `make layout` | draws pump_core into build/gds/pump_core.gds |
-| `make extract` | runs LVS on pump_core and writes its extracted netlist |
+| `make extract` | runs LVS on pump_core and writes Magic's extracted netlist to build/extracted/ |
+| `make merged` | extracts pump_core again from its current layout and merges its parallel fingers into build/merged/pump_core.spice, the netlist that every bench simulates |
 | `make plot` | draws doc/pump_core_layout.png from the GDS |
-| `make flow` | takes the trim sequencer through the stock OpenROAD flow, times it at the slow and fast corners and writes build/trim_sequencer.spice |
+| `make flow` | takes the trim sequencer through the stock OpenROAD flow, times it at the slow and fast corners and writes build/trim_sequencer.spice from the flow's CDL (write_cdl with the kit's CDL) and SPEF |
+| `make vtest` | runs the routed sequencer on VTEST through the counter's largest carry at typical and slow_cold, into records/vtest.txt |
 | `make sequencer` | runs the sequencer's testbench and reset test in Icarus |
+| `make trim-procedure` | runs the datasheet's trim procedure on the model of the macro in Icarus |
+| `make en-threshold` | sweeps the switching point of the ready detector's EN buffer at each corner, 1.08 and 1.32 V |
 | `make pump` | runs the whole circuit at the typical corner, printing its figures |
 | `make records` | runs the model bench at the three corners into build/records |
 | `make model-records` | runs the model's load sweep and sleep-wake records from build/records into doc/model_records.md |
@@ -110,13 +114,15 @@ The make targets are listed below.
 | `make oscillator-codes` | sweeps all 32 codes of the transistor oscillator at each corner's process, 27 C and 1.2 V, into tests/cases/oscillator_codes_*.txt |
 | `make trim-search-case` | records the steps of one typical trim search in tests/cases/trim_search_typical.txt |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.md |
-| `make test` | runs exactly what CI runs: the flow, the measurement tests, `signoff run` on every configuration in signoff/, the bench wall times and the pending list |
+| `make test` | runs exactly what CI runs: the netlists, the layout and merged extraction, the flow, the measurement tests, `signoff run` on every configuration in signoff/, the bench wall times and the pending list |
 
 `signoff sim signoff/fringepump.toml BENCH --corner typical` runs one bench at one corner while designing.
 
 ## 4. Benches
 
-The benches are plain ngspice decks in benches/, except the trim search, the model, the sequencer and the flow, which are command benches. Each whole-circuit bench starts from every node at 0 V (`uic`), trims the oscillator at 27 C and 1.2 V with the sequencer's search in one short transient with the supply up (benches/trim_search.ctl), and then runs at the corner from a cold start: VDD ramps from 0 over 1 us, EN rises at 1.2 us, and the figures read the last microsecond, 3 to 4 us after EN. The model bench trims once in a block run and runs the whole circuit once under its load staircase. The sequencer bench runs the RTL in Icarus, and the flow bench reads the reports that `make flow` wrote before sign-off and fails when they are missing or older than the RTL or the flow scripts. The following table gives the CPU time of one run of each bench (ngspice's analysis time where it reports one, otherwise the wall time of the run) in the CI run above, where the runs of three configurations shared eight cores, against the plan's target.
+The benches are plain ngspice decks in benches/, except the trim search, the model, the trim procedure, the sequencer, the flow and the well check, which are command benches. Each whole-circuit bench starts from every node at 0 V (`uic`), trims the oscillator at 27 C and 1.2 V with the sequencer's search in one short transient with the supply up (benches/trim_search.ctl), and then runs at the corner from a cold start: VDD ramps from 0 over 1 us, EN rises at 1.2 us, and the figures read the last microsecond, 3 to 4 us after EN. The op_start bench instead starts the whole circuit from its operating point with EN low. The model bench runs the core, the clock chain and the detector as blocks and then the whole circuit once through a supply step. The sequencer and trim-procedure benches run in Icarus, the flow bench runs flow/run.sh in its own folder and fails when its routed netlist differs from the one that `make flow` built for the power-down bench, and the well check reads Magic's extraction of the current layout.
+
+The following table gives the CPU time of one run of each bench before this revision (the CI run at commit 8f394f8) and after it (the CI run named in section 2), where the runs of three configurations shared eight cores. It is ngspice's analysis time where the run reports one, otherwise the wall time of the run, which for a queued run includes its time in the queue.
 
 | Bench | Configuration | Holds | Runs in CI | Time per run | Target |
 |---|---|---|---|---|---|
@@ -135,21 +141,22 @@ The whole-circuit runs took 260 to 275 CPU s on the schematic core (doc/notes/be
 
 ## 5. Layout and planted faults
 
-pump_core measures 559.6 x 379.3 um. The two halves are mirror images about the centre line, each flying capacitor is a 3 x 3 array of 75 x 75 um cap_cmim units in one orientation, and a row of devices below the arrays holds the drivers beside their bottom plates, the switches in their own wells with their tie devices, and the boosters. doc/pump_core_layout.md describes the floorplan, the wells and the strap widths, and doc/pump_core_layout.png shows the drawn core. The extraction is capacitance only, and it lowers the slow_cold output at 1.08 V from 2.047 V on the schematic to 2.029 V.
+pump_core measures 559.6 x 379.3 um. The two halves are mirror images about the centre line, each flying capacitor is a 3 x 3 array of 75 x 75 um cap_cmim units in one orientation, and a row of devices below the arrays holds the drivers beside their bottom plates, the switches in their own wells with their tie devices, and the boosters. doc/pump_core_layout.md describes the floorplan, the wells and the strap widths, and doc/pump_core_layout.png shows the drawn core. The extraction is capacitance only, and it lowers the slow_cold output at 1.08 V from 2.047 V on the schematic to 2.029 V. Each isolbox contact ring is tied to VDD by two vias. Magic extracts no isolbox, so LVS cannot see that tie, and the well check (benches/wells.py, row well_ties of signoff/pump_core.toml) counts the well and box nets of Magic's extraction that touch no device terminal.
 
-The planted faults are listed below, each with the check that catches it. All four were caught in the CI run above.
+The planted faults are listed below, each with the check that catches it. All five were caught in the CI run of section 2.
 
 | Fault | Kind | Slip | Caught by |
 |---|---|---|---|
 | tests/faults/pwell_tap_via.patch | layout | the p-well taps of the charge switches lose their Via1 | lvs of pump_core |
-| tests/faults/ready_offset_length.patch | circuit | the detector's offset segment RA drawn 1.350 um long for 13.50 um | row ready_threshold |
-| tests/faults/ready_divider_unit_width.patch | circuit, moves a figure of the model | unit RO6 of the VOUT divider drawn at twice the unit width, so the rising trip that the model takes from the ready bench falls from about 1.82 to about 1.70 VDD | row ready_threshold |
+| tests/faults/isolbox_ring_via.patch | layout | the isolbox rings of the charge switches lose their Via1, so each nBuLay box floats and LVS still matches | row well_ties of pump_core |
+| tests/faults/ready_offset_length.patch | circuit | the detector's offset segment RA drawn 1.350 um long for 13.50 um | row ready_threshold, at fast_hot only, by a thin margin (signoff/pending) |
+| tests/faults/ready_divider_unit_width.patch | circuit, moves a figure of the model | unit RO6 of the VOUT divider drawn at twice the unit width, so the rising trip that the model takes from the detector falls from about 1.82 to about 1.705 VDD, below the ready deck's slow window | row ready_threshold |
 | tests/faults/sequencer_short_window.patch | logic | the count window closes after 15 reference cycles instead of 16 | row sequencer_bench |
 
 ## 6. Open items
 
-signoff/pending lists every row that is not met and every part of the specification that is not built yet, each with its reason, and CI prints it whole. What remains are design risks and misses: the whole-circuit CPU time, the efficiency stretch on the extracted core, the switch resistance against its budget, the well forward bias in the first cycles, unmodelled well junctions and two crossings runs lost to stopped transients.
+signoff/pending lists every row that is not met and every part of the specification that is not built yet, each with its reason, and CI prints it whole. The ready detector and the oscillator are not drawn yet. The rest are design risks and misses: the whole-circuit CPU time, the efficiency stretch on the extracted core, the switch resistance against its budget, the well forward bias in the first cycles, unmodelled well junctions, simulator stalls that the benches step around rather than mend, the thin catch of one planted fault, a glitch of the plate phases at enable and the MIM area of the VTEST decoupling.
 
 ## 7. Design notes
 
-Each design failure met so far has a short note in doc/notes/ with its cause and fix, and doc/design_review.rst keeps the findings of the plan's reviews with the run that covers each.
+Each design failure met so far has a short note in doc/notes/ with its cause and fix, and doc/design_review.rst keeps the findings of the reviews of the plan, the work orders and the built macro, with the run that covers each.

@@ -19,7 +19,7 @@ Every connection between devices runs in a channel of horizontal Metal4 tracks b
 
 ## 2. Wells and ties
 
-Each charge switch and its two tie devices sit in one isolated p-well, inside a kit isolbox of 35.12 x 20.80 um whose n-well ring and nBuLay are tied to VDD. A ptap in the box ties the p-well to the port PWELL1 or PWELL2. Each transfer switch and its two tie devices share one n-well of 37.22 x 16.40 um, tied to NWELL1 or NWELL2. Substrate taps to VSS are placed on both sides of each transfer-switch n-well, where the first cycles after enable inject charge into the substrate.
+Each charge switch and its two tie devices sit in one isolated p-well, inside a kit isolbox of 35.12 x 20.80 um whose n-well ring and nBuLay are tied to VDD through two Via1 on the ring's contact pad. A ptap in the box ties the p-well to the port PWELL1 or PWELL2. Each transfer switch and its two tie devices share one n-well of 37.22 x 16.40 um, tied to NWELL1 or NWELL2. Substrate taps to VSS are placed on both sides of each transfer-switch n-well, where the first cycles after enable inject charge into the substrate.
 
 Every well group carries a tie strip along its top edge in addition to the tap at its end, so no diffusion lies more than 20 um from a tie (rules LU.a and LU.b). The strips of n-wells use the kit's ntap1 at 1 um width (rule NBL.a).
 
@@ -49,7 +49,7 @@ A plate passes half the load charge of a period (5 pC) in each 44 ns window, 0.1
 
 ## 5. Verification
 
-The core is signed off by `signoff run signoff/pump_core.toml`, which gave SIGNOFF PASS. The kit's KLayout deck finds no violation, and Magic's extraction matches the schematic in 76 devices and 12 ports, with 2491 fF of wiring capacitance. The planted fault tests/faults/pwell_tap_via.patch, which leaves out the via of each p-well tap, fails LVS.
+The core is signed off by `signoff run signoff/pump_core.toml`, which gave SIGNOFF PASS. The kit's KLayout deck finds no violation, and Magic's extraction matches the schematic in 76 devices and 12 ports, with 2491 fF of wiring capacitance. The planted fault tests/faults/pwell_tap_via.patch, which leaves out the via of each p-well tap, fails LVS. The planted fault tests/faults/isolbox_ring_via.patch, which leaves out the vias of each isolbox ring, passes LVS, because Magic extracts no isolbox, and fails the well check (row well_ties), which finds the two floating box nets in Magic's extraction. The simulated netlist is build/merged/pump_core.spice, Magic's extraction with the parallel fingers of each device merged (doc/notes/pump_core-merged-fingers.md), which the same run matched with the schematic.
 
 The row core_output runs the core testbench on the extracted netlist with pump_wells beside it, at 1.08 V at each corner. The following table gives its figures from that run.
 
