@@ -29,7 +29,7 @@ The leaf cells are xschem schematics in xschem/, one cell a file, drawn with wir
 
 ## 2. Results
 
-Every figure below comes from one run of .ci/run on a fresh clone of commit 8f394f8 (`signoff run` on signoff/fringepump.toml, signoff/review_cases.toml and signoff/pump_core.toml, each SIGNOFF PASS). The same figures come from `signoff sim signoff/fringepump.toml BENCH --corner CORNER`, which runs the same decks with the same seeds. The whole-circuit benches hold pump_core as its extracted layout with pump_wells beside it and every other block as its schematic, so their figures are marked "extracted core". The later commits of this revision redraw the schematics with wires and leave every netlist unchanged byte for byte, and the final CI run of the revision gave the same figures.
+Every figure below comes from one run of .ci/run on a fresh clone of commit 37c3aa3 (`signoff run` on signoff/fringepump.toml, signoff/review_cases.toml and signoff/pump_core.toml, each SIGNOFF PASS, 25.4 minutes on 8 cores). The same figures come from `signoff sim signoff/fringepump.toml BENCH --corner CORNER`, which runs the same decks with the same seeds. The later commits of this revision change only documents. The whole-circuit benches hold pump_core as its merged extracted netlist with pump_wells beside it and every other block as its schematic, so their figures are marked "extracted core", and the ready detector and the oscillator are schematics with estimated wire loads.
 
 The binding rows of the specification are given first, at each corner where the locked limits hold them.
 
@@ -39,39 +39,44 @@ The binding rows of the specification are given first, at each corner where the 
 | output_min (VOUT at 1.08 V, full load) | at least 1.95 V | 2.053 V | 2.029 V | 2.067 V | extracted core | pump |
 | ripple (peak to peak, full load) | at most 80 mV | 19.6 mV | 22.8 mV | 18.8 mV | extracted core | pump |
 | ready_time (EN to READY from ground) | at most 2 us | 0.707 us | 0.915 us | 0.571 us | extracted core | pump |
-| ready_accuracy (VOUT at READY against settled) | at most 10% | 0.15% | 0.36% | 0.65% | extracted core | pump |
+| ready_accuracy (VOUT at READY against settled) | at most 10% | 0.15% | 0.41% | 0.65% | extracted core | pump |
 | ready_threshold (rising trip over VDD, 10 samples, 1.08 and 1.32 V) | at least 1.75 | 1.807 lowest | 1.806 lowest | 1.809 lowest | schematic | ready |
 | frequency (after trim, 10 samples, 1.08 and 1.32 V, -40 and 85 C) | 8.5 to 11.5 MHz | 9.473 to 10.303 MHz | 9.543 to 10.254 MHz | 9.429 to 10.293 MHz | schematic | trim |
-| efficiency (full load, 1.2 V, 27 C) | at least 70% | 76.2% | | | extracted core | pump |
-| noload_current (1.2 V, 27 C) | at most 120 uA | 55.9 uA | | | extracted core | noload |
-| powerdown_current (1.32 V, 85 C, routed sequencer behind its header) | at most 500 nA | | | 229.3 nA | extracted core and routed sequencer | powerdown |
-| model_agreement (mean VOUT on the 100 uA step, model against transistors) | at most 30 mV | 0.84 mV | 4.32 mV | 0.64 mV | model against extracted core | model |
+| efficiency (full load, 1.2 V, 27 C) | at least 70% | 76.4% | | | extracted core | pump |
+| noload_current (1.2 V, 27 C) | at most 120 uA | 54.9 uA | | | extracted core | noload |
+| powerdown_current (1.32 V, 85 C, routed sequencer behind its header) | at most 500 nA | | | 236.1 nA | extracted core and routed sequencer | powerdown |
+| model_agreement (mean VOUT at 100 uA, corner's supply and far supply, larger error) | at most 30 mV | 3.07 mV | 2.38 mV | 3.07 mV | model against extracted core | model |
 | sequencer_bench (failed checks of 52) | at most 0 | 0 | | | RTL in Icarus | sequencer |
 | sequencer_reset (outputs unknown after reset) | at most 0 | 0 | | | RTL in Icarus | sequencer |
 | flow_routing (violations after detailed routing) | at most 0 | 0 | | | routed sequencer | flow |
 | flow_slack_slow (worst setup or hold slack, slow Liberty, 5% derate) | at least 0 ns | 0.297 ns | | | routed sequencer | flow |
 | flow_slack_fast (worst setup or hold slack, fast Liberty, 5% derate) | at least 0 ns | 0.095 ns | | | routed sequencer | flow |
 
-The logic and flow rows sit in the typical column because they do not depend on a process corner of the analog blocks. The flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and both worst slacks are hold slacks (the setup slacks are 21.9 and 23.6 ns). The sequencer stays at 0.05 mV on its VTEST rail in power-down, so the macro's power-down current is the same as without it to 0.1 nA.
+The logic and flow rows sit in the typical column because they do not depend on a process corner of the analog blocks. The flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and both worst slacks are hold slacks. The flow bench ran the flow again inside sign-off and routed the same netlist as `make flow`.
 
-The model takes its parameters from the same whole-circuit run in which it is compared (doc/datasheet.md, section 11). The following table gives them.
+The model takes its parameters from block runs in the same bench at the corner: pump_core alone at 1.08 and 1.32 V and 50 and 150 uA, the clock chain's trim search and start, and the ready detector's trips and blanking time. It is compared with one whole-circuit run at 100 uA whose supply steps to the far end of the range. The following table gives the parameters and the comparison.
 
-| Parameter | typical | slow_cold | fast_hot | Source | Bench |
+| Figure | typical | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|
-| V0, open-circuit output | 2.3931 V | 2.1524 V | 2.6335 V | extracted core | model |
-| Rout, output resistance | 712.7 ohm | 985.3 ohm | 604.1 ohm | extracted core | model |
-| t0, start delay after EN | 0.0739 us | 0.0693 us | 0.0915 us | extracted core | model |
-| ripple at about 155 uA | 30.94 mV | 34.45 mV | 28.97 mV | extracted core | model |
-| switching frequency after trim | 9.919 MHz | 9.758 MHz | 10.067 MHz | extracted core | model |
-| mean VOUT at about 105 uA, transistors and model | 2.3169 and 2.3178 V | 2.0444 and 2.0487 V | 2.5685 and 2.5692 V | extracted core and model | model |
+| trim code and switching frequency | 15, 9.921 MHz | 16, 9.761 MHz | 14, 10.060 MHz | schematic clock chain | model |
+| V0 = a VDD - b (a, b) | 2.0052, 0.0122 V | 1.9977, 0.0032 V | 2.0018, 0.0072 V | extracted core alone | model |
+| Rout at 1.08 and 1.32 V | 805.4, 678.5 ohm | 993.0, 763.3 ohm | 693.8, 615.6 ohm | extracted core alone | model |
+| rising and falling trip over VDD | 1.8212, 1.8024 | 1.8206, 1.8017 | 1.8223, 1.8036 | schematic detector | model |
+| blanking time | 0.620 us | 0.847 us | 0.474 us | schematic detector | model |
+| supplies of the two windows | 1.20, 1.08 V | 1.08, 1.32 V | 1.32, 1.08 V | | model |
+| error at the corner's and the far supply | -1.56, +3.07 mV | -0.46, -2.38 mV | +0.73, +3.07 mV | model against extracted core | model |
+| READY time error (model less transistors) | -0.086 us | -0.067 us | -0.097 us | model against extracted core | model |
 
-The stretch rows are printed and gate nothing. Efficiency at typical is 76.2% against the 78% stretch, which the schematic core met (79.6%) and the extracted core misses. READY comes within the 1 us stretch at every corner (0.915 us at slow_cold at worst). The untrimmed switching frequency at code 16 spans 9.148 to 10.637 MHz at typical, 9.092 to 10.541 MHz at slow_cold and 9.280 to 10.856 MHz at fast_hot over the same runs.
+The datasheet's trim procedure runs end to end in Icarus on the model of the macro (trim_procedure bench, 17 checks, 0 failures): it finds code 15, the trim bench's code at typical, and gives no TRIM_DONE within 200 us with IBIAS off or EN low.
 
-The drawn core alone (signoff/pump_core.toml) gave SIGNOFF PASS in the same run: no DRC error in the kit's KLayout deck, an LVS match, and the following figures of its core testbench on the extracted netlist.
+The stretch rows are printed and gate nothing. Efficiency at typical is 76.4% against the 78% stretch, which the schematic core met (79.6%) and the extracted core misses. READY comes within the 1 us stretch at every corner (0.915 us at slow_cold at worst). The untrimmed switching frequency at code 16 spans 9.148 to 10.637 MHz at typical, 9.092 to 10.541 MHz at slow_cold and 9.280 to 10.856 MHz at fast_hot over the same runs.
+
+The drawn core alone (signoff/pump_core.toml) gave SIGNOFF PASS in the same run: no DRC error in the kit's KLayout deck, an LVS match of the merged netlist, no floating well or box net, and the following figures of its core testbench.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
 | core_output (core alone, 1.08 V, full load, lowest output) | at least 1.95 V | 2.059 V | 2.035 V | 2.073 V | extracted core | core |
+| well_ties (well and box nets of Magic's extraction with no device terminal) | at most 0 | 0 | 0 | 0 | extracted core | wells |
 
 The rows of the review cases (signoff/review_cases.toml) hold the fixes of doc/design_review.rst.
 
@@ -82,12 +87,18 @@ The rows of the review cases (signoff/review_cases.toml) hold the fixes of doc/d
 | cold_start_output (core VOUT, full load) | at least 1.95 V | 2.309 V | 2.035 V | 2.560 V | extracted core | core |
 | ready_falling_threshold (falling trip over VDD, 10 samples, 1.08 and 1.32 V) | at least 1.75 | 1.788 lowest | 1.788 lowest | 1.790 lowest | schematic | ready |
 | wake_false_ready (READY pulses after a wake at 1.5 VDD) | at most 0 | 0 | 0 | 0 | schematic | ready_wake |
-| wake_tap_voltage (divider tap in sleep, VOUT at 2.6 V) | at most 1.5 V | 0.0092 V | 0.0122 V | 0.0051 V | schematic | ready_wake |
+| wake_tap_voltage (divider tap in sleep, VOUT at 2.6 V) | at most 1.5 V | 0.0091 V | 0.0118 V | 0.0049 V | schematic | ready_wake |
 | wake_divider_current (from VOUT in sleep) | at most 50 nA | 0.0007 nA | 0.00002 nA | 0.15 nA | schematic | ready_wake |
+| charged_start_swing (EN to the first held transfer-gate swing, VOUT charged to 2.64 V, 1.08 V) | at most 50 ns | 23.4 ns | 23.8 ns | 23.1 ns | extracted core | core_charged |
+| op_start_output (whole circuit from its operating point, fuse code 16, full load) | at least 1.95 V | | | 2.559 V | extracted core | op_start |
+| ready_step_response (READY fall after VDD steps from 1.08 to 1.32 V, VOUT held at 2.07 V) | at most 0.5 us | 0.214 us | 0.230 us | 0.161 us | schematic | ready_step |
+| ready_en_level_hold (READY low time, EN at 1.08 V, VDD at 1.32 V, VOUT at 1.93 VDD) | at most 0 us | 0 | 0 | 0 | schematic | ready_en_level |
+| ready_en_level_trip (rising trip shift with EN at 1.08 V against EN at VDD) | at most 0.005 | 0.000003 | 0.000005 | 0.000005 | schematic | ready_en_level |
+| trim_procedure (failed checks of the trim procedure on the model of the macro) | at most 0 | 0 | | | model and RTL in Icarus | trim_procedure |
 
-The records too long for CI use the model through `make model-records`: the output from 0 to 300 uA and 20 sleep and wake cycles at each corner, with the parameters of the model bench, in doc/model_records.md. At slow_cold the model's output falls below 1.95 V above about 200 uA.
+The records too long for CI use the model through `make model-records`: the output from 0 to 300 uA and 20 sleep and wake cycles at each corner, with the parameters of the model bench, in doc/model_records.md. The lowest VTEST of the routed sequencer at the counter's largest carry is 1.161 V at typical and 1.044 V at slow_cold, 96.8% and 96.7% of VDD (`make vtest`, records/vtest.txt).
 
-The shortest bench of each block was also run once at the crossings of the ranges, outside CI (`make crossings`). doc/crossings.md gives every figure. Two of its 11 crossings each lost one run to a stopped transient, which signoff/pending lists.
+The shortest bench of each block was also run once at the crossings of the ranges, outside CI (`make crossings`). doc/crossings.md gives every figure of its last run, in which two of its 11 crossings each lost one run to a stopped transient. The power-down run lost there was run again by hand with the cornered supply ramp and gave 4.098 nA (`signoff sim crossings/crossings.toml powerdown --corner slow_cold_hv_plus_50mv`), and the trim run at ss with both passives low stays listed in signoff/pending.
 
 ## 3. Set-up
 
@@ -124,20 +135,25 @@ The benches are plain ngspice decks in benches/, except the trim search, the mod
 
 The following table gives the CPU time of one run of each bench before this revision (the CI run at commit 8f394f8) and after it (the CI run named in section 2), where the runs of three configurations shared eight cores. It is ngspice's analysis time where the run reports one, otherwise the wall time of the run, which for a queued run includes its time in the queue.
 
-| Bench | Configuration | Holds | Runs in CI | Time per run | Target |
-|---|---|---|---|---|---|
-| pump | fringepump | whole circuit at full load | 6 | 462 to 515 s | 5 min |
-| noload | fringepump | whole circuit with no DC load | 1 | 573 s | 5 min |
-| model | fringepump | trim search (18 to 22 s), ready trips and one whole-circuit staircase (314 to 332 s) | 3 | 340 to 357 s | 6 min |
-| powerdown | fringepump | macro with the routed sequencer, EN low for 1 ms, with a copy of each analog leaf cell on its own ammeter | 1 | 157 s | 2 min |
-| ready | fringepump, review_cases | ready_detector on a VOUT ramp that crosses each trip at 0.001 VDD/us | 60 and 60 | 2.6 to 5 s | 10 s |
-| trim | fringepump | oscillator, divider and phase_generator | 120 | 26 to 39 s | 30 s |
-| sequencer | fringepump | trim sequencer RTL, testbench and reset test in Icarus | 1 | 0.6 s | none |
-| flow | fringepump | reads the flow's reports (`make flow`: about 2 min of wall time on 2 cores) | 1 | 0.1 s | none |
-| core | pump_core, review_cases | extracted pump_core alone at full load from a cold supply | 3 and 3 | 160 to 200 s alone, about 400 s beside the macro | none |
-| ready_wake | review_cases | ready_detector through sleep and wake with VOUT charged | 3 | 3 s alone | none |
+| Bench | Configuration | Holds | Runs in CI | Before | After | Target |
+|---|---|---|---|---|---|---|
+| pump | fringepump | whole circuit at full load | 6 | 462 to 515 s | 325 to 347 s | 300 s |
+| noload | fringepump | whole circuit with no DC load | 1 | 573 s | 311 s | 300 s |
+| model | fringepump | core alone, clock chain, detector, one whole-circuit run through a supply step | 3 | 340 to 357 s | 240 to 252 s | 8 min |
+| powerdown | fringepump | macro with the routed sequencer, EN low for 1 ms, with a copy of each analog leaf cell on its own ammeter | 1 | 157 s | 160 s | 2 min |
+| ready | fringepump, review_cases | ready_detector on a VOUT ramp that crosses each trip at 0.001 VDD/us | 60 and 60 | 2.6 to 5 s | 3 to 11 s wall | 10 s |
+| trim | fringepump | oscillator, divider and phase_generator | 120 | 26 to 39 s | 25 to 42 s | 40 s |
+| sequencer | fringepump | trim sequencer RTL, testbench and reset test in Icarus | 1 | 0.6 s | 0.7 s wall | none |
+| flow | fringepump | the flow script in its own folder, on 2 cores | 1 | 0.1 s (reports only) | 129 s wall | none |
+| core | pump_core, review_cases | extracted pump_core alone at full load from a cold supply | 3 and 3 | 160 to 200 s | 56 to 58 s alone, 135 to 143 s wall in CI | none |
+| wells | pump_core | floating well and box nets in Magic's extraction | 3 | | under 1 s, 77 s wall in CI | none |
+| core_charged | review_cases | extracted pump_core enabled with VOUT charged to 2.64 V | 3 | | 20 to 26 s wall | none |
+| op_start | review_cases | whole circuit from its operating point at fast_hot | 1 | | 280 s | none |
+| ready_wake | review_cases | ready_detector through sleep and wake with VOUT charged | 3 | 3 s alone | 74 s wall | none |
+| ready_step, ready_en_level | review_cases | ready_detector through a supply step, and with EN below VDD | 3 and 3 | | 3 to 11 s alone | none |
+| trim_procedure | review_cases | the trim procedure on the model of the macro in Icarus | 1 | | 9 s wall | none |
 
-The whole-circuit runs took 260 to 275 CPU s on the schematic core (doc/notes/benches-run-time.md), within the 5 minute target. The extracted core raises them to 462 to 573 s, which stands in signoff/pending. The step cap of 0.2 ns stays, because the oscillator's PSP devices stall with "timestep too small" at random points with longer steps and the cap costs only about 11% (doc/notes/benches-timestep-stall.md). The routed sequencer raises the power-down run from 14 s to 157 s, above its 2 minute target. signoff queues runs in the order of the locked rows, so the single no-load run starts last. tests/run_all.sh therefore gives the macro seven cores and runs the other two configurations one after another on the eighth. In the CI run above the configuration fringepump took 1657 s of wall time, pump_core 539 s and review_cases 834 s, and .ci/run took about 37 minutes with other work on the machine, against the 25 minutes of the plan. CI prints the wall time of every run from the run folders (tests/bench_times.py), which for a queued run includes its time in the queue.
+"Alone" is a run with the machine otherwise idle. A wall time in CI includes the time that a run waits in its configuration's queue, which is long where a configuration runs on one core. The merged netlist of pump_core cut the core bench from about 165 s to 56 s alone (doc/notes/pump_core-merged-fingers.md) and each whole-circuit run by about 35%. The whole-circuit runs still miss the 300 s target by up to 16% with eight busy cores, and one trim run of 120 took 41.7 s against 40 s, which signoff/pending records. The step cap of 0.2 ns stays, because the oscillator's PSP devices stall with "timestep too small" at random points with longer steps (doc/notes/benches-timestep-stall.md). tests/run_all.sh runs the macro on six cores and each other configuration on one core of its own, all at once. In the CI run of section 2 the configuration fringepump took 1371 s of wall time, review_cases 754 s and pump_core 238 s, and .ci/run took 25.4 minutes, against the plan's 25 minutes and the specification's aim of 30 minutes. CI prints the wall time of every run from the run folders (tests/bench_times.py).
 
 ## 5. Layout and planted faults
 

@@ -89,10 +89,10 @@ The following table gives every row of the specification with its limit and its 
 | ready_accuracy | VOUT at READY against its settled value | at most 10% | 0.15% | 0.65% (fast_hot) | extracted core | pump |
 | ready_threshold | rising trip over VDD, 10 samples, 1.08 and 1.32 V | at least 1.75 | 1.807 lowest | 1.806 (slow_cold) | schematic | ready |
 | frequency | switching frequency after trim, 10 samples, 1.08 and 1.32 V, -40 and 85 C | 8.5 to 11.5 MHz | 9.473 to 10.303 MHz | 9.429 MHz (fast_hot) | schematic | trim |
-| efficiency | 100 uA, all blocks counted, 1.2 V, 27 C | at least 70% | 76.2% | typical only | extracted core | pump |
-| noload_current | no DC load, 1.2 V, 27 C | at most 120 uA | 55.9 uA | typical only | extracted core | noload |
-| powerdown_current | EN low, 1.32 V, 85 C, routed sequencer behind its header | at most 500 nA | | 229.3 nA (fast_hot) | extracted core | powerdown |
-| model_agreement | model against transistors, mean VOUT on the 100 uA step | at most 30 mV | 0.84 mV | 4.32 mV (slow_cold) | model against extracted core | model |
+| efficiency | 100 uA, all blocks counted, 1.2 V, 27 C | at least 70% | 76.4% | typical only | extracted core | pump |
+| noload_current | no DC load, 1.2 V, 27 C | at most 120 uA | 54.9 uA | typical only | extracted core | noload |
+| powerdown_current | EN low, 1.32 V, 85 C, routed sequencer behind its header | at most 500 nA | | 236.1 nA (fast_hot) | extracted core | powerdown |
+| model_agreement | model against transistors, mean VOUT at 100 uA at the corner's supply and after a step to the far end of the range, larger error | at most 30 mV | 3.07 mV | 3.07 mV (typical, fast_hot) | model against extracted core | model |
 | sequencer_bench | failed checks of the self-checking testbench | at most 0 | 0 of 52 | 0 | RTL in Icarus | sequencer |
 | sequencer_reset | outputs unknown after reset | at most 0 | 0 | 0 | RTL in Icarus | sequencer |
 | flow_routing | violations after detailed routing | at most 0 | 0 | 0 | routed sequencer | flow |
@@ -105,7 +105,7 @@ The stretch rows of the specification are printed by sign-off and gate nothing.
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
-| efficiency_stretch | at least 78% | 76.2% | typical only | missed |
+| efficiency_stretch | at least 78% | 76.4% | typical only | missed |
 | ready_time_stretch | at most 1 us | 0.707 us | 0.915 us (slow_cold) | met |
 | frequency_untrimmed | reported, code 16 | 9.148 to 10.637 MHz | 9.092 to 10.856 MHz over all corners | no limit |
 
@@ -214,7 +214,7 @@ The core run is one transient. The load steps from 50 to 150 uA at 1.08 V, the s
 
 The whole circuit (extracted pump_core, every other block as its schematic) runs one transient in the same bench. VDD ramps up over 1 us, EN rises at 1.2 us with VOUT at ground, and a 100 uA kit mirror loads the output. At 2.6 us the supply steps in 100 ns to the far end of the range, which is 1.08 V at typical and fast_hot and 1.32 V at slow_cold, and the run ends at 3.8 us. The transistors' mean output is taken over the last four switching periods (between rising edges of Q) before the step and before the end, and the bench stops if their two halves differ by more than 2 mV, and the model is driven through the same step with the measured load currents in Icarus (model/supply_step_tb.sv). model.vout_error_mv, which the specification's row model_agreement holds to 30 mV, is the larger of the two windows' errors. The READY time error (model less transistors, from EN) is printed and gates nothing. No comparison point is one that a parameter was fitted on: the core was fitted alone at 50 and 150 uA, and the comparison is the whole circuit with its own clock chain and detector at 100 uA.
 
-The parameters and the agreement are given in the following table, from `signoff sim signoff/fringepump.toml model --corner CORNER --out build/records/model_CORNER` at each corner on this revision, with pump_core as its merged extracted netlist. These are the runs that `make records` makes. The row is met at every corner with a margin of about 27 mV.
+The parameters and the agreement are given in the following table, from the model bench in the CI run of section 12, with pump_core as its merged extracted netlist. `make records` runs the same bench (`signoff sim signoff/fringepump.toml model --corner CORNER --out build/records/model_CORNER`). The row is met at every corner with a margin of about 27 mV.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -232,11 +232,11 @@ The parameters and the agreement are given in the following table, from `signoff
 | Supply of the two windows (V) | 1.20, 1.08 | 1.08, 1.32 | 1.32, 1.08 |
 | Load in the two windows (uA) | 105.6, 104.6 | 104.6, 106.8 | 106.5, 104.7 |
 | VOUT at the corner's supply, transistors and model (V) | 2.3172, 2.3157 | 2.0508, 2.0503 | 2.5688, 2.5695 |
-| VOUT at the far supply, transistors and model (V) | 2.0660, 2.0690 | 2.5548, 2.5524 | 2.0789, 2.0820 |
-| Error at the corner's and the far supply (mV) | -1.56, +3.07 | -0.49, -2.42 | +0.74, +3.07 |
+| VOUT at the far supply, transistors and model (V) | 2.0660, 2.0690 | 2.5547, 2.5524 | 2.0789, 2.0820 |
+| Error at the corner's and the far supply (mV) | -1.56, +3.07 | -0.46, -2.38 | +0.73, +3.07 |
 | READY after EN, transistors and model (us) | 0.707, 0.621 | 0.915, 0.847 | 0.571, 0.475 |
 | READY time error (us) | -0.086 | -0.068 | -0.096 |
-| vout_error_mv | 3.07 | 2.42 | 3.07 |
+| vout_error_mv | 3.07 | 2.38 | 3.07 |
 
 The model's output differs from the transistors' by at most 3.1 mV at either supply. Its READY comes 0.07 to 0.10 us early. The cause was not traced. The detector's bias comes from the oscillator in the whole circuit and from a bench mirror in its own runs, and the transistors' output rises in steps of one half period where the model's is a single pole.
 
@@ -265,11 +265,11 @@ The records that are too long for CI (the output from 0 to 300 uA and 20 sleep a
 
 ## 12. Runs and what was not run
 
-Every figure of sections 5, 9 and 11 comes from one run of .ci/run on a fresh clone of commit 8f394f8 (`signoff run` on signoff/fringepump.toml, signoff/pump_core.toml and signoff/review_cases.toml, each SIGNOFF PASS). The cell count, die size and setup slacks come from the same run's flow reports. The curves of section 6 come from `make records`, `make model-records` and `make oscillator-codes` on the same sources, and the model bench gave the same figures there as in CI. The later commits of this revision redraw the xschem schematics with wires and leave every netlist unchanged byte for byte, and the final CI run of the revision gave the same figures.
+Every figure of sections 5 and 8 comes from one run of .ci/run on a fresh clone of commit 37c3aa3 (`signoff run` on signoff/fringepump.toml, signoff/pump_core.toml and signoff/review_cases.toml, each SIGNOFF PASS). The flow's figures in section 9 come from the same run, and the VTEST figures from `make vtest`. The model's figures in section 11 come from the same CI run. The curves of section 6 and doc/model_records.md come from `make records`, `make model-records` and `make plots` on the sources before the whole-circuit decks took rshunt, whose model bench gave the same figures as the CI run but for 0.04 mV at slow_cold. The later commits of this revision change only documents.
 
 The following were not run, and no figure in this datasheet rests on them.
 
-- The trim procedure of section 10 was not simulated end to end with the transistor oscillator and the routed sequencer together. The sequencer testbench drives the RTL with a model oscillator whose frequency against code is the transistor sweep of section 6, and one of its cases checks that it picks the same code as the ngspice trim search.
+- The trim procedure of section 10 was not simulated end to end with the transistor oscillator and the routed sequencer together. It runs end to end in Icarus on the model of the macro (section 11.3), whose oscillator model follows the transistor sweep of section 6, and picks the same code as the ngspice trim search at typical.
 - The routed sequencer was simulated in SPICE unpowered in the power-down bench, and powered only over the five oscillator edges of the VTEST testbench, at typical and slow_cold. fast_hot was not run there, and the testbench holds trim_select and the sequencer alone, with the oscillator replaced by a clock source. Its timing comes from OpenSTA on the flow's parasitics, one extraction corner for both timing corners, and no gate-level simulation with delays was run.
 - Only pump_core is drawn. The other blocks and the reservoir are schematics with estimated wire loads, and the macro has no layout of its own, so no DRC, LVS or extraction of the whole macro was run.
 - No noise analysis and no latch-up or substrate-injection simulation was run. In the first cycles after EN the switch wells of the extracted core forward-bias for a few nanoseconds (signoff/pending, core_well_forward_bias).
