@@ -97,18 +97,6 @@ RESERVOIR = "".join(f"xres{k} vout 0 cap_cmim w=74u l=74u\n" for k in range(1, 1
     "xgate1 vout 0 cap_cmim w=57.7u l=57.7u\nxgate2 vout 0 cap_cmim w=57.7u l=57.7u\n" + \
     "xwvout vout 0 cparasitic c=50f\n"
 
-DRIVERS = """ren en_src en_a 1k
-rp1 p1_src p1_a 1k
-rp2 p2_src p2_a 1k
-rs1 s1_src s1_a 1k
-rs2 s2_src s2_a 1k
-""" + "".join(
-    f"x{name}1n {name}_b {name}_a 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1\n"
-    f"x{name}1p {name}_b {name}_a vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1\n"
-    f"x{name}2n {name}_c {name}_b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1\n"
-    f"x{name}2p {name}_c {name}_b vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1\n"
-    for name in ("en", "p1", "p2", "s1", "s2"))
-
 
 def pwl_text(points):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
@@ -140,7 +128,8 @@ def core_deck(header, netlist, root, period, flying):
         low=SUPPLY_LOW_V, t_p1=CORE_PHASES_S, t_p2=CORE_PHASES_S + half,
         t_s1=CORE_PHASES_S + PHASE_GUARD_S, t_s2=CORE_PHASES_S + PHASE_GUARD_S + half,
         p_width=half - PHASE_GUARD_S - EDGE_S, s_width=half - 3 * PHASE_GUARD_S - EDGE_S,
-        period=period, drivers=DRIVERS, reservoir=RESERVOIR, cfly=cfly,
+        period=period, drivers=f".include {root}/benches/phase_drivers.inc\n",
+        reservoir=RESERVOIR, cfly=cfly,
         cfly_ramp=CFLY_RAMP_S, t_stop=CORE_STOP_S)
 
 

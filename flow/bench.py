@@ -64,9 +64,7 @@ def main():
             print(f"  {line}", file=sys.stderr)
         return 1
 
-    print(f"route_violations = {values['route_violations']}")
-    for corner in report.CORNERS:
-        print(f"slack_{corner}_ns = {values[f'slack_{corner}_ns']:.4f}")
+    report.print_figures(values)
     return 0
 
 

@@ -152,6 +152,12 @@ def figures(work, root=ROOT):
     return result
 
 
+def print_figures(values):
+    print(f"route_violations = {values['route_violations']}")
+    for corner in CORNERS:
+        print(f"slack_{corner}_ns = {values[f'slack_{corner}_ns']:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "flow",
@@ -162,9 +168,7 @@ def main(argv=None):
     except (OSError, ReportError) as error:
         print(f"report.py: {error}", file=sys.stderr)
         return 1
-    print(f"route_violations = {values['route_violations']}")
-    for corner in CORNERS:
-        print(f"slack_{corner}_ns = {values[f'slack_{corner}_ns']:.4f}")
+    print_figures(values)
     return 0
 
 

@@ -237,6 +237,7 @@ class Core(unittest.TestCase):
         self.assertIn("pulse(0 1.32 2.725e-07 1n 1n 4.35e-08 1.01e-07)", deck)
         self.assertIn("xcfly9 cfly_probe 0 cap_cmim l=75u w=75u", deck)
         self.assertNotIn("xcfly10", deck)
+        self.assertIn(f".include {ROOT}/benches/phase_drivers.inc", deck)
         self.assertIn("pwl(0 0 1e-07 1.08 2.3e-06 1.08 2.4e-06 1.32)", deck)
         with self.assertRaises(ValueError):
             model.core_deck("h.lib", "n.spice", ROOT, 50e-6, ["l=75u w=75u"])
