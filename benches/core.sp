@@ -36,6 +36,7 @@ iref   vdd_ref   nref pwl(0 0 {tramp} 100u)
 
 .control
 run
+rusage time
 
 * output over the last microsecond
 let vout_low = -1

@@ -44,6 +44,7 @@ xcharge vout cgate vcharge vcharge sg13_hv_pmos w=200u l=0.4u ng=20
 
 .control
 run
+rusage time
 
 let vout_release = -1
 let vout_start = -1

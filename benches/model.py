@@ -217,7 +217,8 @@ START_COLUMNS = ("v(en)", "v(p1)", "v(p2)")
 
 def clock_deck(header, netlist, root):
     deck = trim.DECK.format(header=header, netlist=netlist, root=root,
-                            tran=trim.TRAN, retry=trim.RETRY, start=trim.START)
+                            tran=trim.TRAN, retry=trim.RETRY, start=trim.START,
+                            reference=f"{trim.REFERENCE_A:.6g}")
     if not deck.endswith(DECK_TAIL):
         raise ValueError("the trim deck does not end as expected")
     return deck[:-len(DECK_TAIL)] + START_RUN.format(root=root, stop=START_STOP_S) + DECK_TAIL
@@ -301,6 +302,7 @@ WHOLE_CIRCUIT = """* model bench: whole circuit at full load through a supply st
 .include {netlist}
 .include {root}/spice/fringepump.spice
 .param t_enable = {t_enable}
+.param i_ref    = 5u
 .include {root}/benches/whole_circuit.inc
 .include {root}/benches/analog_top.inc
 

@@ -6,6 +6,7 @@
 * and EN low, rather than ramping from 0 V. The fuse code is the middle one.
 .include ../spice/fringepump.spice
 .param t_enable = 2u
+.param i_ref    = 5u
 .include whole_circuit.inc
 .include analog_top.inc
 

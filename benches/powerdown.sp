@@ -9,6 +9,7 @@
 .include ../spice/fringepump.spice
 .include ../build/trim_sequencer.spice
 .param t_enable = 1
+.param i_ref    = 5u
 .include whole_circuit.inc
 
 * test mode off, sequencer in reset with its reference clock stopped

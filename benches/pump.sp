@@ -4,6 +4,7 @@
 * ------------------------------------------------------------------------------
 .include ../spice/fringepump.spice
 .param t_enable = 1.2u
+.param i_ref    = 5u
 .include whole_circuit.inc
 .include analog_top.inc
 

@@ -66,6 +66,7 @@ save v(vout) v(ready) v(vdut) i(vdut) i(vramp) v(x1.dout) v(x1.tapo) v(x1.dref) 
 
 * A 50 ns step limit keeps the trips within 0.1 mV of a 20 ns run.
 tran 50n $&tstop
+rusage time
 
 meas tran supply find v(vdut) at=0.5u
 let half = supply/2

@@ -74,6 +74,7 @@ save v(ready_low) v(ready_high) v(vout_low) v(vout_high) v(vdut)
 
 * A 20 ns step limit, as in the ready bench, keeps the trips static.
 tran 20n $&at_stop
+rusage time
 
 meas tran supply find v(vdut) at=0.5u
 let half = supply/2

@@ -56,6 +56,7 @@ xln ready_load ready 0      0      sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .control
 save v(ready) v(vdut)
 tran 2n $&at_stop
+rusage time
 
 meas tran supply find v(vdut) at=0.5u
 let half = supply/2

@@ -44,6 +44,7 @@ xln ready_load ready 0      0      sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .control
 save v(vout) v(ready) v(vdut) v(x1.tapo) v(x1.tapr) i(vdut) i(vhold)
 tran 2n 9u
+rusage time
 
 meas tran supply find v(vdut) at=0.5u
 let half = supply/2

@@ -18,125 +18,21 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # is set with the oscillator running and read after trim_settle. Each window
 # closes on the second rising edge of the probe. The search reads one period of
 # CLK, and the corner run one period of Q, from which the figures come.
-# CLOCK_CHAIN is the circuit with its loads, which the oscillator sweep shares.
-CLOCK_CHAIN = """* reference current, off until enable, 10 Mohm and 0.1 pF beside it
-ibias vdd ibias pwl(0 0 10n 0 11n 5u)
-rbias vdd ibias 10meg
-cbias vdd ibias 0.1p
+# The deck is benches/trim.sp, with benches/clock_chain.inc (the circuit and
+# its loads, which the oscillator sweep shares) in place of {clock_chain}.
+BENCHES = os.path.dirname(os.path.abspath(__file__))
 
-* code
-vcode0 code0 0 dc 0
-vcode1 code1 0 dc 0
-vcode2 code2 0 dc 0
-vcode3 code3 0 dc 0
-vcode4 code4 0 dc 0
-rcode0 code0 trim0 1k
-rcode1 code1 trim1 1k
-rcode2 code2 trim2 1k
-rcode3 code3 trim3 1k
-rcode4 code4 trim4 1k
 
-* clock chain
-xosc   vdd 0 en ibias trim0 trim1 trim2 trim3 trim4 clk iready oscillator
-xdiv   vdd 0 en clk q qb divider
-xphase vdd 0 en q qb p1 p2 s1 s2 phase_generator
+def bench_text(name):
+    with open(os.path.join(BENCHES, name)) as handle:
+        return handle.read()
 
-* loads: ready detector tail, core drivers of about 20 fF, wire loads
-xready iready iready vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
-xp1    p1  0 cap_cmim w=3.65u l=3.65u
-xp2    p2  0 cap_cmim w=3.65u l=3.65u
-xs1    s1  0 cap_cmim w=3.65u l=3.65u
-xs2    s2  0 cap_cmim w=3.65u l=3.65u
-xwclk  clk 0 cparasitic c=8f
-xwq    q   0 cparasitic c=5f
-xwqb   qb  0 cparasitic c=5f
-"""
 
-DECK = """* trim bench: oscillator, divider and phase generator
-.include {header}
-.include {netlist}
-.csparam vdd_corner = {{vdd}}
+CLOCK_CHAIN = bench_text("clock_chain.inc")
+DECK = bench_text("trim.sp").replace("{clock_chain}\n", CLOCK_CHAIN)
 
-* supply, with the trim search's offset
-vsup       vdd_set 0       dc {{vdd}}
-vtrimdelta vdd     vdd_set dc 0
-
-* enable through 1 kohm with a 1 ns edge, at the corner's supply
-ven_drive en_drive 0 pwl(0 0 10n 0 11n {{vdd}})
-ren       en_drive en 1k
-
-""" + CLOCK_CHAIN + """
-.control
-set wr_singlescale
-set wr_vecnames
-set trim_scripts = "{root}/benches"
-set trim_probe = "v(clk)"
-set trim_ratio = 2
-set trim_tran = "{tran}"
-set trim_retry_tran = "{retry}"
-set trim_from = {start}
-source {root}/benches/trim_search.ctl
-echo "corner_vdd = $&vdd_corner"
-echo "search_code = $&trim_code"
-echo "search_fsw_mhz = $&trim_fsw_mhz"
-
-* trimmed and middle codes at the corner, rerun as in the search
-set trim_probe = "v(q)"
-let trim_half = vdd_corner / 2
-let trim_attempt = 1
-while trim_attempt le 2
-  let trim_running = 0
-  let trim_reached = 1
-  let trim_open = $trim_from
-  let corner_pass = 0
-  while corner_pass lt 2
-    * code
-    let corner_code = trim_code
-    if corner_pass eq 1
-      let corner_code = 16
-      let trim_open = trim_now + trim_settle
-    end
-    let trim_set_code = corner_code
-    let trim_set_level = vdd_corner
-    source {root}/benches/trim_code.ctl
-
-    * window of one whole period
-    source {root}/benches/trim_window.ctl
-    if trim_reached eq 0
-      break
-    end
-    if trim_edges lt 2
-      echo "Error: corner run at code $&corner_code found no whole period of v(q)"
-      quit 1
-    end
-    if corner_pass eq 0
-      echo "trimmed_from = $&trim_open"
-      echo "trimmed_to = $&trim_now"
-    else
-      echo "untrimmed_from = $&trim_open"
-      echo "untrimmed_to = $&trim_now"
-    end
-    let corner_pass = corner_pass + 1
-  end
-  if trim_reached eq 1
-    break
-  end
-  destroy $trim_plot
-  if trim_attempt eq 1
-    echo "corner run stopped at $&trim_now s, run again"
-  else
-    echo "Error: corner run stopped at $&trim_now s twice"
-    quit 1
-  end
-  let trim_attempt = trim_attempt + 1
-end
-delete all
-setplot $trim_plot
-wrdata corner.txt v(q)
-rusage time
-.endc
-.end
-"""
+# The IBIAS range runs set i_ref, and every other run feeds the nominal 5 uA.
+REFERENCE_A = 5e-6
 
 TRAN = "tran 0.2n 3u 0 0.2n"
 RETRY = "tran 0.1n 3u 0 0.1n"
@@ -200,6 +96,17 @@ def figures_of(log):
     return figures
 
 
+def reference_current(environ=os.environ):
+    """IBIAS reference of the run, from SIGNOFF_I_REF when the run sets one."""
+    text = environ.get("SIGNOFF_I_REF")
+    if text is None:
+        return REFERENCE_A
+    amps = float(text)
+    if not 0 < amps < 1e-4:
+        raise ValueError(f"reference current {text} A outside 0 to 100 uA")
+    return amps
+
+
 def trim_error_pct(search_mhz):
     return 100.0 * (search_mhz - TARGET_MHZ) / TARGET_MHZ
 
@@ -212,7 +119,8 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"],
                        netlist=os.environ["SIGNOFF_NETLIST"], root=root,
-                       tran=TRAN, retry=RETRY, start=START)
+                       tran=TRAN, retry=RETRY, start=START,
+                       reference=f"{reference_current():.6g}")
     path = os.path.join(folder, "trim.sp")
     with open(path, "w") as handle:
         handle.write(deck)

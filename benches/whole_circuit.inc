@@ -3,9 +3,10 @@
 * ------------------------------------------------------------------------------
 * Every transient starts with uic, so each node starts at 0 V and no operating
 * point is solved. VDD ramps from 0 over 1 us with EN low, and EN and the
-* reference rise at t_enable, which each deck sets. whole_circuit_stimulus.ctl
-* moves both earlier for the trim search. vtrimdelta lets the trim search run
-* the part at 1.2 V whatever the corner's supply.
+* reference rise at t_enable. Each deck sets t_enable and the reference current
+* i_ref. whole_circuit_stimulus.ctl moves both edges earlier for the trim
+* search. vtrimdelta lets the trim search run the part at 1.2 V whatever the
+* corner's supply.
 
 * rshunt puts 1e-12 S from every node to ground. The pump bench at fast_hot
 * stopped with "timestep too small" in steady pumping without it, and the
@@ -22,9 +23,10 @@ ven_drive en_drive 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
 ren       en_drive en 1k
 
 * reference current, off in power-down, 10 Mohm and 0.1 pF beside it
-ibias vdd ibias pwl(0 0 {t_enable} 0 {t_enable + 1n} 5u)
+ibias vdd ibias pwl(0 0 {t_enable} 0 {t_enable + 1n} {i_ref})
 rbias vdd ibias 10meg
 cbias vdd ibias 0.1p
+.csparam reference_current = {i_ref}
 
 * fuse code, set by the trim search
 vcode0 code0 0 dc 0

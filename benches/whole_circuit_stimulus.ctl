@@ -11,5 +11,5 @@ setplot const
 let stimulus_rise = stimulus_enable + 1n
 alter @vsup[pwl] = [ 0 0 $&stimulus_ramp $&vdd_corner ]
 alter @ven_drive[pwl] = [ 0 0 $&stimulus_enable 0 $&stimulus_rise $&vdd_corner ]
-alter @ibias[pwl] = [ 0 0 $&stimulus_enable 0 $&stimulus_rise 5u ]
+alter @ibias[pwl] = [ 0 0 $&stimulus_enable 0 $&stimulus_rise $&reference_current ]
 .endc

@@ -341,7 +341,7 @@ undrawn, is planned for the next revision.
        trim_select's header is 120/0.45 um with four 74 x 74 um cap_cmim
        units on VTEST. The lowest VTEST is 96.8% of VDD at typical and
        96.7% at slow_cold (doc/notes/sequencer-vtest-droop.md).
-     - `make vtest` (records/vtest.txt and datasheet section 9);
+     - `make vtest` (records/vtest.txt and datasheet section 10);
        powerdown_current with the new header
    * - M5
      - Magic lists every finger as a device, 235 instances for 76, and the
@@ -379,10 +379,25 @@ undrawn, is planned for the next revision.
        schematics with estimated wire loads, and the datasheet lacks
        ratings, pin levels and the IBIAS range.
      - medium
-     - Planned for the next revision: the ready detector and the oscillator
-       drawn with their own configurations, then the other blocks, the
-       reservoir and the top level with its LEF.
-     - signoff/pending rows ready_detector_drawn and oscillator_drawn
+     - The ready detector and the oscillator are drawn
+       (layout/ready_detector.py, layout/oscillator.py), each with its own
+       configuration of kind analog, and every configuration simulates their
+       merged extractions. The extraction halved the oscillator's frequency,
+       mended by moving its comparator tracks beside the device row, doubling
+       the comparator's bias and shrinking the ramp capacitor; the detector's
+       tap and comparator tracks are shielded from its logic
+       (doc/notes/oscillator-drawn-loop-delay.md,
+       doc/notes/ready_detector-track-coupling.md). The datasheet gives
+       absolute maximum ratings, pin domains, levels and loads, the IBIAS
+       range of 4 to 6 uA with its pin voltage, the current of each block and
+       the drawn areas. The divider, phase generator, trim_select, the
+       reservoir, the wiring between blocks and the macro's top level with
+       its LEF are planned for the next revision.
+     - signoff/ready_detector.toml (row detector_trip) and
+       signoff/oscillator.toml (row oscillator_trimmed); `make pin-loads`,
+       `make ibias-range` and `make current-split`; signoff/pending rows
+       divider_drawn, phase_generator_drawn, trim_select_drawn,
+       analog_top_drawn and macro_top_lef
    * - M9
      - `signoff run` never ran the flow, and the routed netlist for SPICE
        came from a hand-written parser of the routed Verilog that dropped

@@ -7,12 +7,20 @@
 # gate, bulk and the pair of drain and source nets are written as one device
 # with the summed width and finger count, and with the junction areas and
 # perimeters summed on each of its two nets. Every other line, the coupling
-# capacitors and so every net of the extraction, passes through unchanged.
+# capacitors and so every net of the extraction, passes through unchanged,
+# apart from the value of the ties of floating nets.
 import argparse
 import re
 import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+# The extraction ties every net that touches no device, such as the body of an
+# rhigh unit, to ground through 1e15 ohm (Rfloat lines). At that value the
+# ready bench on the drawn detector stopped with "timestep too small" at a
+# READY edge, so the ties are written at 1e12 ohm. The nets touch only
+# capacitors, so no bench current flows through them.
+FLOATING_TIE = "1e12"
 JUNCTION = ("ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$")
@@ -89,6 +97,13 @@ def merge(body):
     groups = {}
     order = []
     for line in body:
+        if line.startswith("Rfloat"):
+            fields = line.split()
+            if len(fields) != 4 or fields[2] != "0":
+                raise NetlistError(f"garbled tie of a floating net: {line}")
+            value(fields[3])
+            order.append(("line", f"{fields[0]} {fields[1]} 0 {FLOATING_TIE}"))
+            continue
         parsed = device(line)
         if parsed is None or parsed[2] not in MOS_MODELS:
             order.append(("line", line))

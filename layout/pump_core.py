@@ -2,12 +2,13 @@
 # pump_core.py: drawn doubler core from the kit's PCells
 # ------------------------------------------------------------------------------
 # Run with klayout -zz -r layout/pump_core.py (KLAYOUT_PATH set to the kit's
-# klayout folder). The GDS goes to $PUMP_CORE_GDS or build/gds/pump_core.gds.
+# klayout folder). The GDS goes to $LAYOUT_GDS or build/gds/pump_core.gds.
 
+import json
 import os
 import pya
 
-OUT = os.environ.get("PUMP_CORE_GDS", "build/gds/pump_core.gds")
+OUT = os.environ.get("LAYOUT_GDS", "build/gds/pump_core.gds")
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -34,6 +35,23 @@ LAYERS = {
     "ThickGateOx": (44, 0),
 }
 LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+# design rules, by name from the kit's technology file
+TECH = os.path.join(os.environ["KLAYOUT_PATH"], "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+with open(TECH) as handle:
+    RULES = json.load(handle)["techParams"]
+Cnt_a = RULES["Cnt_a"]     # contact size
+V1_a  = RULES["V1_a"]      # Via1 size
+V1_b  = RULES["V1_b"]      # Via1 space
+V1_b1 = RULES["V1_b1"]     # Via1 space in arrays
+V1_c1 = RULES["V1_c1"]     # Metal1 endcap enclosure of Via1
+NW_c1 = RULES["NW_c1"]     # NWell enclosure of thick-oxide P+ Activ
+Vn_a  = RULES["Vn_a"]      # Via2 to Via4 size
+Vn_b1 = RULES["Vn_b1"]     # Via2 to Via4 space in arrays
+Mn_b  = RULES["Mn_b"]      # Metal2 to Metal5 space
+TV1_a = RULES["TV1_a"]     # TopVia1 size
+TV1_b = RULES["TV1_b"]     # TopVia1 space
+TM1_b = RULES["TM1_b"]     # TopMetal1 space
 
 GAP_DEVICE = 1.5
 GAP_GROUP  = 3.0
@@ -96,8 +114,9 @@ def via_array(side, via, x1, y1, x2, y2, size, space, enclosure):
 
 
 def cut(side, via, x, y, width, height):
+    """Via1 to Via3 share their size, array space and enclosure rules."""
     via_array(side, via, x - width / 2, y - height / 2, x + width / 2, y + height / 2,
-              0.19, 0.29, 0.05)
+              V1_a, V1_b1, V1_c1)
 
 
 def pcell(name, **params):
@@ -157,7 +176,7 @@ class Mos:
             fx1, fx2 = x + finger.left * scale, x + finger.right * scale
             side.rect("GatPoly", fx1, y + finger.top * scale - 0.01, fx2, bar0 + 0.36)
             centre = (fx1 + fx2) / 2
-            side.rect("Cont", centre - 0.08, bar0 + 0.10, centre + 0.08, bar0 + 0.26)
+            side.rect("Cont", centre - Cnt_a / 2, bar0 + 0.10, centre + Cnt_a / 2, bar0 + 0.10 + Cnt_a)
         first = x + self.fingers[0].left * scale
         last = x + self.fingers[-1].right * scale
         first = min(first, (first + x + self.fingers[0].right * scale) / 2 - 0.16)
@@ -182,20 +201,20 @@ class Mos:
                 low, high = b_bottom, b_top
             side.rect("Metal1", sx1, low - 0.05, sx2, y + 0.1)
             side.rect("Metal1", centre - 0.105, low - 0.05, centre + 0.105, high + 0.05)
-            via_array(side, "Via1", centre - 0.105, low, centre + 0.105, high, 0.19, 0.22, 0.0)
+            via_array(side, "Via1", centre - 0.105, low, centre + 0.105, high, V1_a, V1_b, 0.0)
 
         # thick oxide and well over the added poly
         if self.hv:
             side.rect("ThickGateOx", left - 0.3, y - 0.7, right + 0.3, bar0 + 0.9)
         if self.pmos:
-            side.rect("NWell", left - 0.62, y - 0.62, right + 0.62, bar0 + 0.9)
+            side.rect("NWell", left - NW_c1, y - NW_c1, right + NW_c1, bar0 + 0.9)
 
         # stubs into the channel
         widths = self.stub_widths
         gate_x = left + STUB_SPACE + widths[0] / 2
         drain_x = gate_x + widths[0] / 2 + STUB_SPACE + widths[1] / 2
         source_x = drain_x + widths[1] / 2 + STUB_SPACE + widths[2] / 2
-        side.rect("Via1", gate_x - 0.095, bar0 + 0.085, gate_x + 0.095, bar0 + 0.275)
+        side.rect("Via1", gate_x - V1_a / 2, bar0 + 0.085, gate_x + V1_a / 2, bar0 + 0.085 + V1_a)
         stubs.append((side, side.net(self.gate), gate_x, bar0 + 0.18, widths[0], 0.30))
         stubs.append((side, side.net(self.drain), drain_x, (a_top + a_bottom) / 2, widths[1], self.bar))
         stubs.append((side, side.net(self.source), source_x, (b_top + b_bottom) / 2, widths[2], self.bar))
@@ -284,8 +303,8 @@ class Group:
             side.rect("Metal1", tap_x + 0.3, y + 1.5, tap_x + 0.7, strip_y + 0.5)
             highest = strip_y + 1.8
         if self.well:
-            side.rect("NWell", x - 0.62, lowest - 0.7, x + width + 0.62, highest)
-            wells.append((side.net(self.tap), width + 1.24, highest - lowest + 0.7))
+            side.rect("NWell", x - NW_c1, lowest - 0.7, x + width + NW_c1, highest)
+            wells.append((side.net(self.tap), width + 2 * NW_c1, highest - lowest + 0.7))
         if any(getattr(part, "hv", False) for part, _ in placed) and (self.well or self.isolated):
             side.rect("ThickGateOx", x + margin - 0.4, lowest - 0.8, x + margin + width + 0.4,
                       highest + 0.1)
@@ -505,9 +524,9 @@ for side, net, layer, x, y_from, width in straps:
     land = (x - half_width, y_track - width_track / 2, x + half_width, y_track + width_track / 2)
     if layer == "TopMetal1":
         side.rect("Metal5", land[0], land[1], land[2], land[3])
-        via_array(side, "TopVia1", *land, 0.42, 0.42, 0.42)
+        via_array(side, "TopVia1", *land, TV1_a, TV1_b, 0.42)
         vertical.append(("Metal5", net, side.box(*land)))
-    via_array(side, "Via4", *land, 0.19, 0.29, 0.1)
+    via_array(side, "Via4", *land, Vn_a, Vn_b1, 0.1)
     xs.extend([absolute(side, x - half_width), absolute(side, x + half_width)])
 
 for net, (width, y, xs) in tracks.items():
@@ -535,7 +554,7 @@ for net in PORTS + PROBES:
 # ------------------------------------------------------------------------------
 # Overlap check of the vertical wires
 # ------------------------------------------------------------------------------
-SPACE = {"Metal3": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
+SPACE = {"Metal3": Mn_b, "Metal5": Mn_b, "TopMetal1": TM1_b}
 for index, (layer, net, box) in enumerate(vertical):
     for other_layer, other_net, other in vertical[index + 1:]:
         if layer != other_layer or net == other_net:

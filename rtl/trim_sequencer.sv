@@ -18,7 +18,11 @@ module trim_sequencer #(
   output logic       done
 );
 
-  localparam int COUNT_BITS = 11;
+  // The count has room for four times the target before it saturates.
+  localparam int COUNT_BITS = $clog2(4 * TARGET);
+  localparam int WAIT_BITS  = $clog2(WINDOW + 1);
+  localparam int CODE_BITS  = $bits(fuse_code);
+  localparam int INDEX_BITS = $clog2(CODE_BITS);
   localparam logic [COUNT_BITS-1:0] COUNT_MAX = '1;
 
   // ---------------------------------------------------------------------------
@@ -79,10 +83,10 @@ module trim_sequencer #(
   typedef enum logic [2:0] {STARTING, SETTLING, COUNTING, DRAINING, DECIDING, FINISHED, FAILED} state_t;
 
   state_t                state;
-  logic [4:0]            code, trial;
-  logic [2:0]            bit_index;
+  logic [CODE_BITS-1:0]  code, trial;
+  logic [INDEX_BITS-1:0] bit_index;
   logic                  final_step;
-  logic [4:0]            wait_cycles;
+  logic [WAIT_BITS-1:0]  wait_cycles;
   logic [COUNT_BITS-1:0] kept_count, rejected_count;
   logic                  kept_valid, rejected_valid;
   logic                  window_acked;
@@ -95,8 +99,8 @@ module trim_sequencer #(
     if (!ref_rst_n) begin
       state          <= STARTING;
       code           <= '0;
-      trial          <= 5'b10000;
-      bit_index      <= 3'd4;
+      trial          <= {1'b1, {(CODE_BITS - 1){1'b0}}};
+      bit_index      <= INDEX_BITS'(CODE_BITS - 1);
       final_step     <= 1'b0;
       wait_cycles    <= '0;
       gate           <= 1'b0;
@@ -159,7 +163,7 @@ module trim_sequencer #(
             end
             if (bit_index != 0) begin
               bit_index <= bit_index - 1'b1;
-              trial     <= ((count <= TARGET) ? trial : code) | (5'b00001 << (bit_index - 1'b1));
+              trial     <= ((count <= TARGET) ? trial : code) | (CODE_BITS'(1) << (bit_index - 1'b1));
               state     <= SETTLING;
             end else if (count > TARGET && code == 0) begin
               final_step <= 1'b1;
@@ -171,7 +175,7 @@ module trim_sequencer #(
 
         FINISHED:
           if (!done) begin
-            if (code != 5'd31 && rejected_valid && kept_valid &&
+            if (code != '1 && rejected_valid && kept_valid &&
                 distance(rejected_count) < distance(kept_count))
               trim_code <= code + 1'b1;
             else

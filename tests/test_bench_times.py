@@ -5,16 +5,18 @@ import os
 import tempfile
 import unittest
 
-from bench_times import run_times
+from bench_times import cpu_seconds, cpu_text, run_times
 
 
-def make_run(root, bench, corner, start, stop, deck="run.sp", log="run.log"):
+def make_run(root, bench, corner, start, stop, deck="run.sp", log="run.log", text=""):
     folder = os.path.join(root, "fringepump", "spec", bench, corner)
     os.makedirs(folder)
     for name, stamp in ((deck, start), (log, stop)):
         path = os.path.join(folder, name)
-        open(path, "w").close()
+        with open(path, "w") as handle:
+            handle.write(text if name == log else "")
         os.utime(path, (stamp, stamp))
+    return folder
 
 
 class BenchTimes(unittest.TestCase):
@@ -67,6 +69,43 @@ class BenchTimes(unittest.TestCase):
             open(os.path.join(folder, "run.log"), "w").close()
             with self.assertRaises(ValueError):
                 run_times(root)
+
+
+class CpuCount(unittest.TestCase):
+
+    def test_last_count_of_each_log_summed(self):
+        with tempfile.TemporaryDirectory() as root:
+            folder = make_run(root, "model", "typical", 0.0, 10.0, "core.sp", "run.log",
+                              "Total analysis time (seconds) = 12.5\n"
+                              "Total analysis time (seconds) = 40.25\n")
+            with open(os.path.join(folder, "start.log"), "w") as handle:
+                handle.write("x = 1\nTotal analysis time (seconds) = 9.75\n")
+            self.assertEqual(cpu_seconds(folder), 50.0)
+
+    def test_counts_reach_the_report(self):
+        with tempfile.TemporaryDirectory() as root:
+            make_run(root, "pump", "typical", 0.0, 400.0,
+                     text="Total analysis time (seconds) = 318.996\n")
+            make_run(root, "pump", "fast_hot", 0.0, 300.0,
+                     text="Total analysis time (seconds) = 150.5\n")
+            cpu = {}
+            run_times(root, cpu)
+        self.assertEqual(sorted(cpu[("fringepump", "pump")]), [150.5, 318.996])
+        self.assertEqual(cpu_text(cpu[("fringepump", "pump")]), "150.5 to 319.0")
+
+    def test_no_count_is_said(self):
+        with tempfile.TemporaryDirectory() as root:
+            folder = make_run(root, "sequencer", "typical", 0.0, 1.0, "header.spice", "command.log")
+            self.assertIsNone(cpu_seconds(folder))
+        self.assertEqual(cpu_text([None]), "no ngspice count")
+        self.assertEqual(cpu_text([2.0, None]), "2.0 to 2.0 (1 runs without a count)")
+
+    def test_garbled_count_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            folder = make_run(root, "pump", "typical", 0.0, 1.0,
+                              text="Total analysis time (seconds) = lots\n")
+            with self.assertRaises(ValueError):
+                cpu_seconds(folder)
 
 
 if __name__ == "__main__":

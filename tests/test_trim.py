@@ -183,5 +183,25 @@ class Search(unittest.TestCase):
         self.assertIn("Error: trim search", log)
 
 
+# ------------------------------------------------------------------------------
+# Reference current of the run
+# ------------------------------------------------------------------------------
+class Reference(unittest.TestCase):
+
+    def test_nominal_without_setting(self):
+        self.assertEqual(trim.reference_current({}), 5e-6)
+
+    def test_set_by_run(self):
+        self.assertEqual(trim.reference_current({"SIGNOFF_I_REF": "2.5e-06"}), 2.5e-6)
+
+    def test_garbled_fails(self):
+        with self.assertRaises(ValueError):
+            trim.reference_current({"SIGNOFF_I_REF": "5u"})
+
+    def test_negative_fails(self):
+        with self.assertRaises(ValueError):
+            trim.reference_current({"SIGNOFF_I_REF": "-5e-6"})
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -58,7 +58,7 @@ class SameNetsTest(unittest.TestCase):
 
     def test_stale_netlist_fails(self):
         stale = self.simulated.replace("C1 well_1_2_dw VSS 2e-15\n", "").replace(
-            "C2 well_1_2_dw VDD 1e-15\n", "").replace("Rfloat0 well_1_2_dw 0 1e15\n", "")
+            "C2 well_1_2_dw VDD 1e-15\n", "").replace("Rfloat0 well_1_2_dw 0 1e12\n", "")
         with self.assertRaises(wells.NetlistError):
             wells.same_nets(self.extracted, stale, "cell")
         with self.assertRaises(wells.NetlistError):

@@ -338,3 +338,4 @@ C {sg13g2_pr/cap_cpara.sym} 4940 -80 0 0 {name=C1 model=cparasitic C=2f spicepre
 C {sg13g2_pr/cap_cpara.sym} 5060 -80 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 5180 -80 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 5300 -80 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+C {devices/title.sym} -200 430 0 0 {name=l1 author="fringepump"}

@@ -46,18 +46,19 @@ T {1 uA of TRIM4 drops under 10 mV} 2660 110 0 0 0.2 0.2 {}
 T {trim switches, ramp capacitor and reset} 1720 400 0 0 0.3 0.3 {}
 T {empties CRAMP in under 1 ns,
 well inside the 4 ns pulse} 2720 390 0 0 0.2 0.2 {}
-T {0.38 pF puts code 16 near 20 MHz.
+T {0.15 pF with the drawn wiring puts
+code 15 near 20 MHz.
 Bottom plate on VSS, so its
 substrate capacitance is shorted} 2900 390 0 0 0.2 0.2 {}
 T {comparator, PMOS input pair} 3220 -230 0 0 0.3 0.3 {}
-T {tail, about 2 uA for a
-delay of a few ns} 3380 -130 0 0 0.2 0.2 {}
+T {tail, about 5 uA, so the drawn
+nodes switch in a few ns} 3380 -130 0 0 0.2 0.2 {}
 T {small gate limits kickback,
 well on the tail for headroom} 2990 130 0 0 0.2 0.2 {}
 T {matches MPA} 3510 190 0 0 0.2 0.2 {}
 T {mirror load} 3200 390 0 0 0.2 0.2 {}
 T {matches MNLA} 3420 390 0 0 0.2 0.2 {}
-T {second stage load, 2 uA while
+T {second stage load, 4 uA while
 it lifts STAGE2 in reset} 3640 -130 0 0 0.2 0.2 {}
 T {second stage, small gate
 to keep STAGE1 fast} 3580 390 0 0 0.2 0.2 {}
@@ -84,8 +85,6 @@ T {drives MRST and the CLK stage} 3940 670 0 0 0.2 0.2 {}
 T {drives MRST and the CLK stage} 3880 1110 0 0 0.2 0.2 {}
 T {sharp edges into 10 fF} 4140 670 0 0 0.2 0.2 {}
 T {sharp edges into 10 fF} 4080 1110 0 0 0.2 0.2 {}
-T {estimated wire loads} -20 640 0 0 0.3 0.3 {}
-T {pbias spans the mirror bank} -20 880 0 0 0.2 0.2 {}
 
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
@@ -124,21 +123,21 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1960 200 0 0 {name=MS1 l=0.13u w=0.3u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 200 0 0 {name=MS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MS3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2620 200 0 0 {name=MS4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2920 330 0 1 {name=CRAMP model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2920 330 0 1 {name=CRAMP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2740 330 0 0 {name=MRST l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 0 0 0 {name=MPT l=0.5u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3240 170 0 0 {name=MPA l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3480 170 0 1 {name=MPB l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 0 0 0 {name=MPT l=0.5u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3240 170 0 0 {name=MPA l=0.3u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3480 170 0 1 {name=MPB l=0.3u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 300 0 1 {name=MNLA l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3440 300 0 0 {name=MNLB l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MPL l=0.5u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MPL l=0.5u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=MNG l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 300 0 0 {name=MGOFF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 700 0 0 {name=MSP1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 800 0 0 {name=MSP2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3160 780 0 0 {name=MSP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1040 0 0 {name=MSN1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 940 0 0 {name=MSN2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1040 0 0 {name=MSN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 940 0 0 {name=MSN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3320 960 0 0 {name=MSN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 760 0 0 {name=MB1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 880 0 0 {name=MB1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -146,17 +145,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3900 760 0 0 {name=MB2P l=0.13u w=1.2u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 880 0 0 {name=MB2N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 760 0 0 {name=MB3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 880 0 0 {name=MB3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1000 800 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1400 800 0 0 {name=CW8 model=cparasitic C=0.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=CW9 model=cparasitic C=0.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1800 800 0 0 {name=CW10 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2000 800 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -60 240 0 0 {name=l2 lab=EN}
 C {devices/lab_pin.sym} 80 240 2 0 {name=l3 lab=enb}
@@ -202,18 +190,6 @@ C {devices/lab_pin.sym} 4180 820 2 0 {name=l42 lab=CLK}
 C {devices/lab_pin.sym} 3640 820 0 0 {name=l43 lab=square}
 C {devices/lab_pin.sym} 3020 640 0 0 {name=l44 lab=VDD}
 C {devices/lab_pin.sym} 3020 1100 0 0 {name=l45 lab=VSS}
-C {devices/lab_pin.sym} 0 740 2 0 {name=l46 lab=pbias}
-C {devices/lab_pin.sym} 200 740 2 0 {name=l47 lab=nbias}
-C {devices/lab_pin.sym} 400 740 2 0 {name=l48 lab=ramp}
-C {devices/lab_pin.sym} 600 740 2 0 {name=l49 lab=vref}
-C {devices/lab_pin.sym} 800 740 2 0 {name=l50 lab=stage1}
-C {devices/lab_pin.sym} 1000 740 2 0 {name=l51 lab=stage2}
-C {devices/lab_pin.sym} 1200 740 2 0 {name=l52 lab=square}
-C {devices/lab_pin.sym} 1400 740 2 0 {name=l53 lab=schmitt_p}
-C {devices/lab_pin.sym} 1600 740 2 0 {name=l54 lab=schmitt_n}
-C {devices/lab_pin.sym} 1800 740 2 0 {name=l55 lab=square_b}
-C {devices/lab_pin.sym} 2000 740 2 0 {name=l56 lab=reset}
-C {devices/lab_pin.sym} 2000 860 2 0 {name=l57 lab=VSS}
 N 20 150 20 120 {lab=VDD}
 N 20 180 30 180 {lab=VDD}
 N 30 180 30 120 {lab=VDD}
@@ -429,26 +405,4 @@ N 4120 820 4180 820 {lab=CLK}
 N 3640 820 3680 820 {lab=square}
 N 3020 640 4130 640 {lab=VDD}
 N 3020 1100 4130 1100 {lab=VSS}
-N 0 770 0 740 {lab=pbias}
-N 0 830 0 860 {lab=VSS}
-N 200 770 200 740 {lab=nbias}
-N 200 830 200 860 {lab=VSS}
-N 400 770 400 740 {lab=ramp}
-N 400 830 400 860 {lab=VSS}
-N 600 770 600 740 {lab=vref}
-N 600 830 600 860 {lab=VSS}
-N 800 770 800 740 {lab=stage1}
-N 800 830 800 860 {lab=VSS}
-N 1000 770 1000 740 {lab=stage2}
-N 1000 830 1000 860 {lab=VSS}
-N 1200 770 1200 740 {lab=square}
-N 1200 830 1200 860 {lab=VSS}
-N 1400 770 1400 740 {lab=schmitt_p}
-N 1400 830 1400 860 {lab=VSS}
-N 1600 770 1600 740 {lab=schmitt_n}
-N 1600 830 1600 860 {lab=VSS}
-N 1800 770 1800 740 {lab=square_b}
-N 1800 830 1800 860 {lab=VSS}
-N 2000 770 2000 740 {lab=reset}
-N 2000 830 2000 860 {lab=VSS}
-N 0 860 2000 860 {lab=VSS}
+C {devices/title.sym} -160 1200 0 0 {name=l99 author="fringepump"}

@@ -648,3 +648,4 @@ C {devices/lab_pin.sym} 2840 560 0 0 {name=l47 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 3000 560 0 0 {name=l48 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 100 240 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 780 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {devices/title.sym} -300 930 0 0 {name=l1 author="fringepump"}

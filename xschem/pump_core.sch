@@ -1156,3 +1156,4 @@ C {devices/iopin.sym} -2100 -1160 0 0 {name=p9 lab=PWELL1}
 C {devices/iopin.sym} -2100 -1130 0 0 {name=p10 lab=PWELL2}
 C {devices/iopin.sym} -2100 -1100 0 0 {name=p11 lab=NWELL1}
 C {devices/iopin.sym} -2100 -1070 0 0 {name=p12 lab=NWELL2}
+C {devices/title.sym} -2100 590 0 0 {name=l1 author="fringepump"}

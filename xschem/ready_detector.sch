@@ -564,39 +564,6 @@ T {minimum} 5040 690 0 0 0.2 0.2 {}
 T {drives the READY route} 5260 370 0 0 0.2 0.2 {}
 T {as MQP2} 5260 690 0 0 0.2 0.2 {}
 
-T {estimated wire loads} 4460 890 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 4500 1000 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-N 4500 970 4500 940 {lab=en_rail}
-C {devices/lab_pin.sym} 4500 940 0 0 {name=l70 lab=en_rail}
-N 4500 1030 4500 1060 {lab=VSS}
-T {en_rail, to eleven switches} 4460 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4660 1000 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-N 4660 970 4660 940 {lab=tapo}
-C {devices/lab_pin.sym} 4660 940 0 0 {name=l71 lab=tapo}
-N 4660 1030 4660 1060 {lab=VSS}
-T {tap route} 4620 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4820 1000 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-N 4820 970 4820 940 {lab=tapr}
-C {devices/lab_pin.sym} 4820 940 0 0 {name=l72 lab=tapr}
-N 4820 1030 4820 1060 {lab=VSS}
-T {tap route} 4780 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4980 1000 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-N 4980 970 4980 940 {lab=ref}
-C {devices/lab_pin.sym} 4980 940 0 0 {name=l73 lab=ref}
-N 4980 1030 4980 1060 {lab=VSS}
-T {reference route} 4940 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5140 1000 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-N 5140 970 5140 940 {lab=IREADY}
-C {devices/lab_pin.sym} 5140 940 0 0 {name=l74 lab=IREADY}
-N 5140 1030 5140 1060 {lab=VSS}
-T {bias route} 5100 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5300 1000 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-N 5300 970 5300 940 {lab=READY}
-C {devices/lab_pin.sym} 5300 940 0 0 {name=l75 lab=READY}
-N 5300 1030 5300 1060 {lab=VSS}
-T {output route} 5260 1080 0 0 0.2 0.2 {}
-N 4500 1060 5300 1060 {lab=VSS}
-C {devices/lab_pin.sym} 5300 1060 0 1 {name=l76 lab=VSS}
 
 T {EN buffer} 5520 -290 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -150 0 0 {name=MEBP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -638,9 +605,4 @@ T {as MEN} 5560 70 0 0 0.2 0.2 {}
 T {drives eleven switches, MBOFF and the timer} 5760 -260 0 0 0.2 0.2 {}
 T {half of MEBP2} 5780 70 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cpara.sym} 5460 1000 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-N 5460 970 5460 940 {lab=EN}
-C {devices/lab_pin.sym} 5460 940 0 0 {name=l82 lab=EN}
-N 5460 1030 5460 1060 {lab=VSS}
-N 5300 1060 5460 1060 {lab=VSS}
-T {EN pin route, to the buffer} 5420 1080 0 0 0.2 0.2 {}
+C {devices/title.sym} -560 1200 0 0 {name=l100 author="fringepump"}

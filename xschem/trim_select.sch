@@ -628,3 +628,4 @@ C {devices/lab_pin.sym} 440 130 1 1 {name=lct3b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 520 100 0 0 {name=CT4 model=cap_cmim w=74u l=74u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 70 3 1 {name=lct4a sig_type=std_logic lab=VTEST}
 C {devices/lab_pin.sym} 520 130 1 1 {name=lct4b sig_type=std_logic lab=VSS}
+C {devices/title.sym} -400 1950 0 0 {name=l1 author="fringepump"}

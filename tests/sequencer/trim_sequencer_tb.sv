@@ -321,6 +321,20 @@ module trim_sequencer_tb;
           $sformatf("%0s: search_code %0d after the search, fuse_code %0d", name, search_code, fuse_code));
   endtask
 
+  // The first pair of codes from the given one whose step, scaled to 10 MHz,
+  // leaves room for the half step on both sides of the target.
+  function automatic int wide_pair(input int from);
+    real middle;
+    for (int below = from; below < CODES - 1; below++) begin
+      middle = (table_mhz[TYPICAL][below] + table_mhz[TYPICAL][below + 1]) / 2.0;
+      if ((table_mhz[TYPICAL][below + 1] - table_mhz[TYPICAL][below]) * TARGET_MHZ / middle
+          > 2.0 * HALF_STEP_MHZ)
+        return below;
+    end
+    $fatal(1, "no pair of codes from %0d steps by more than %0.2f MHz at 10 MHz", from,
+           2.0 * HALF_STEP_MHZ);
+  endfunction
+
   task automatic half_step(input int below, input bit target_above);
     real  middle, scale;
     string name;
@@ -357,10 +371,10 @@ module trim_sequencer_tb;
     expect_code("end_code_31", 31, 1'b0);
 
     // half steps, the kept code nearer and the code above nearer
-    half_step(15, 1'b0);
-    half_step(15, 1'b1);
-    half_step(20, 1'b1);
-    half_step(20, 1'b0);
+    half_step(wide_pair(15), 1'b0);
+    half_step(wide_pair(15), 1'b1);
+    half_step(wide_pair(20), 1'b1);
+    half_step(wide_pair(20), 1'b0);
 
     // corner tables
     use_table(TYPICAL, 1.0);

@@ -33,21 +33,23 @@ The signal flow in normal operation is shown below.
 
 ## 3. Pins
 
-The pins of the macro are listed in the following table.
+The pins of the macro are listed in the following table. Every logic input drives transistor gates alone, so it draws no DC current and needs no defined level while its own domain is unpowered. The loads are the input capacitance at 1 MHz at typical and 1.2 V, in power-down with test mode off (`make pin-loads`, records/pin_loads.txt).
 
-| Pin | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V, ground |
-| EN | input | high runs the pump, low is power-down |
-| IBIAS | input | 5 uA reference current into the macro, off in power-down |
-| FUSE[4:0] | input | oscillator code from the fuses outside the macro |
-| TEST | input | test mode: powers the trim sequencer and selects its code |
-| TRIM_START | input | low resets the sequencer, the rising edge starts the search |
-| REF_CLK | input | 1 MHz reference clock from the tester |
-| VOUT | output | boosted output, 90 pF on-chip reservoir |
-| READY | output | high when VOUT is above 1.75 VDD |
-| TRIM_CODE[4:0] | output | code found by the search, held while TRIM_START stays high |
-| TRIM_DONE | output | the search has finished with a valid code |
+| Pin | Direction | Domain | Description | Levels | Load |
+|---|---|---|---|---|---|
+| VDD, VSS | supply | | 1.08 to 1.32 V, ground | | |
+| EN | input | VDD | high runs the pump, low is power-down | CMOS, table below | 77.0 fF |
+| IBIAS | current input | VDD | reference current sunk by the macro, off in power-down | section 5 | |
+| FUSE[4:0] | input | VDD | oscillator code from the fuses outside the macro | CMOS, rail to rail | 5.3 to 5.6 fF |
+| TEST | input | VDD | test mode: powers the trim sequencer and selects its code | CMOS, rail to rail | 6.8 fF |
+| TRIM_START | input | VTEST | low resets the sequencer, the rising edge starts the search | CMOS on VTEST | 3.3 fF |
+| REF_CLK | input | VTEST | 1 MHz reference clock from the tester | CMOS on VTEST | 16.7 fF |
+| VOUT | output | VOUT | boosted output, 90 pF on-chip reservoir | about 2 VDD | section 5 |
+| READY | output | VDD | high when VOUT is above the rising trip | CMOS, 1.2/0.6 um inverter | 20 fF in the benches |
+| TRIM_CODE[4:0] | output | VTEST | code found by the search, held while TRIM_START stays high | CMOS on VTEST | 20 fF in the benches |
+| TRIM_DONE | output | VTEST | the search has finished with a valid code | CMOS on VTEST | 20 fF in the benches |
+
+VTEST is the sequencer's own rail, fed from VDD through the header in trim_select while TEST is high and about 97% of VDD then (section 10). FUSE[4:0] also reaches the sequencer's fuse inputs on VTEST. The switching points of FUSE[4:0], TEST, TRIM_START and REF_CLK were not measured, so they must be driven rail to rail in their own domain.
 
 TRIM_CODE and TRIM_DONE are valid only in test mode. Outside it the sequencer is unpowered, and these outputs must not be used.
 
@@ -58,11 +60,28 @@ Inside the ready detector EN passes through two inverters on VDD before it reach
 | VIH, EN high | 0.7 VDD | VDD | V |
 | VIL, EN low | 0 | 0.3 VDD | V |
 
-The buffer switches at 0.471 to 0.491 VDD over the three corners at 1.08 and 1.32 V, and its output is at its rail with EN at 0.7 VDD and at 0.3 VDD (`make en-threshold`, schematic). The oscillator, divider and pump_core also take EN, and their own switching points were not measured for this table. With EN held at 1.08 V on a 1.32 V supply and VOUT at 1.93 VDD, READY stays high, and the rising trip lies within 0.00001 VDD of the trip with EN at VDD (ready_en_level bench of signoff/review_cases.toml, every corner, schematic).
+The buffer switches at 0.471 to 0.491 VDD over the three corners at 1.08 and 1.32 V, and its output is at its rail with EN at 0.7 VDD and at 0.3 VDD (`make en-threshold`, extracted detector). The oscillator, divider and pump_core also take EN, and their own switching points were not measured for this table. With EN held at 1.08 V on a 1.32 V supply and VOUT at 1.93 VDD, READY stays high, and the rising trip lies within 0.00001 VDD of the trip with EN at VDD (ready_en_level bench of signoff/review_cases.toml, every corner, extracted detector).
 
-When VDD rises from 1.08 to 1.32 V in 100 ns with VOUT held at 2.07 V, below the trip at the new supply, READY falls 0.16 us (fast_hot) to 0.23 us (slow_cold) after the step begins (ready_step bench of signoff/review_cases.toml, schematic). The supply slew up to which READY keeps its meaning with the pump running was not measured.
+When VDD rises from 1.08 to 1.32 V in 100 ns with VOUT held at 2.07 V, below the trip at the new supply, READY falls 0.25 us (fast_hot) to 0.34 us (slow_cold) after the step begins (ready_step bench of signoff/review_cases.toml, extracted detector, CI run of section 13). The supply slew up to which READY keeps its meaning with the pump running was not measured.
 
-## 4. Operating conditions
+## 4. Absolute maximum ratings
+
+Stresses beyond the following ratings can damage the macro. The ratings are limits of the kit's devices, not conditions under which the rows of section 6 hold. The device limits come from the SG13G2 Process Specification (Rev. 1.2), sections 2.1 and 2.2 for the thin-oxide MOS, 2.4 and 2.5 for the thick-oxide (HV) MOS and 2.12 for the MIM capacitor.
+
+| Pin or quantity | Min | Max | Unit | Reason |
+|---|---|---|---|---|
+| VDD | -0.3 | 1.65 | V | the thin-oxide logic, drivers and comparators take at most 1.65 V from gate to source, and VOUT, about 2 VDD, then stays within the HV rating |
+| VOUT | -0.3 | 3.3 | V | VOUT reaches the sources, wells and gates of the HV transfer switches, their auxiliary devices and the VMAX selector, rated 3.3 V from gate to source |
+| EN, FUSE[4:0], TEST | -0.3 | 1.65 | V | thin-oxide gates only. With VDD above 1.35 V the low level must also stay within 1.65 V of VDD, because the PMOS gates see VDD less the input |
+| TRIM_START, REF_CLK | -0.3 | 1.65 | V | thin-oxide gates of the sequencer's standard cells only |
+| IBIAS | -0.3 | VDD + 0.3 | V | drain of the thin-oxide input switch, whose junctions forward-bias beyond 0.3 V outside the rails |
+| READY | -0.3 | VDD + 0.3 | V | drains of a thin-oxide inverter, whose junctions forward-bias beyond 0.3 V outside the rails |
+| TRIM_CODE[4:0], TRIM_DONE | -0.3 | VTEST + 0.3 | V | drains of the sequencer's output cells. VTEST is 0 V outside test mode, so these pins must not be driven then |
+| Junction temperature | -40 | 125 | C | the thin-oxide gate rating of 1.65 V is given at 125 C |
+
+Every capacitor is a cap_cmim with a breakdown of at least 15 V, far beyond these ratings. No ESD protection is placed in the macro, because every pin is an on-chip net of the transceiver. The output current into a short from VOUT to VSS is not rated and was not simulated.
+
+## 5. Operating conditions
 
 The macro is specified over the following conditions.
 
@@ -70,48 +89,104 @@ The macro is specified over the following conditions.
 |---|---|---|---|---|
 | Supply VDD | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | -40 | 27 | 85 | C |
-| Reference current IBIAS | | 5 | | uA |
+| Reference current IBIAS | 4 | 5 | 6 | uA |
 | Load current from VOUT | 0 | | 100 | uA |
 | External load capacitance on VOUT (switch gate) | | 10 | | pF |
 | REF_CLK frequency, test mode | | 1 | | MHz |
 
-## 5. Electrical characteristics
+IBIAS may lie anywhere from 4 to 6 uA. The following table gives the runs at both ends of that range (`make ibias-range`, records/ibias_range.txt), with the drawn detector and oscillator and the extracted core, and every row that they measure holds. The pump figures come from the current split bench at 100 uA, and the trim figures from the trim bench at the corner's own supply and temperature, without mismatch. The trim search takes up the comparator's delay, which grows as its bias falls, with codes 5 to 24. At 2.5 uA the search ran out of codes at slow_cold on the schematic oscillator (doc/notes/efficiency-stretch-attempts.md), which is why the range stops at 4 uA. READY stays within the 2 us limit at both ends, but above the 1 us stretch at slow_cold.
 
-The following table gives every row of the specification with its limit and its figures at the three corners of the sign-off: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, capacitors low and resistors high) and fast_hot (ff, 1.32 V, 85 C, capacitors high and resistors low). The typical column is the typical corner, and the worst column the worst figure of all corners, samples and supplies that the row covers. Every figure comes from the CI run named in section 12. "Extracted core" means the whole circuit with pump_core as its extracted layout and every other block as its schematic.
-
-| Row | Condition | Limit | Typical | Worst (corner) | Source | Bench |
+| Corner | IBIAS | VOUT | EN to READY | Efficiency | Trim code | Trimmed frequency |
 |---|---|---|---|---|---|---|
-| function_typical | VOUT, 100 uA, typical corner | at least 1.95 V | 2.305 V | 2.305 V | extracted core | pump |
-| function | VOUT, 100 uA, every corner | at least 1.95 V | 2.305 V | 2.029 V (slow_cold) | extracted core | pump |
-| output_min | VOUT at 1.08 V, 100 uA | at least 1.95 V | 2.053 V | 2.029 V (slow_cold) | extracted core | pump |
-| ripple | VOUT peak to peak, 100 uA | at most 80 mV | 19.6 mV | 22.8 mV (slow_cold) | extracted core | pump |
-| ready_time | EN to READY, VOUT from ground, 100 uA | at most 2 us | 0.707 us | 0.915 us (slow_cold) | extracted core | pump |
-| ready_accuracy | VOUT at READY against its settled value | at most 10% | 0.15% | 0.65% (fast_hot) | extracted core | pump |
-| ready_threshold | rising trip over VDD, 10 samples, 1.08 and 1.32 V | at least 1.75 | 1.807 lowest | 1.806 (slow_cold) | schematic | ready |
-| frequency | switching frequency after trim, 10 samples, 1.08 and 1.32 V, -40 and 85 C | 8.5 to 11.5 MHz | 9.473 to 10.303 MHz | 9.429 MHz (fast_hot) | schematic | trim |
-| efficiency | 100 uA, all blocks counted, 1.2 V, 27 C | at least 70% | 76.4% | typical only | extracted core | pump |
-| noload_current | no DC load, 1.2 V, 27 C | at most 120 uA | 54.9 uA | typical only | extracted core | noload |
-| powerdown_current | EN low, 1.32 V, 85 C, routed sequencer behind its header | at most 500 nA | | 236.1 nA (fast_hot) | extracted core | powerdown |
-| model_agreement | model against transistors, mean VOUT at 100 uA at the corner's supply and after a step to the far end of the range, larger error | at most 30 mV | 3.07 mV | 3.07 mV (typical, fast_hot) | model against extracted core | model |
-| sequencer_bench | failed checks of the self-checking testbench | at most 0 | 0 of 52 | 0 | RTL in Icarus | sequencer |
-| sequencer_reset | outputs unknown after reset | at most 0 | 0 | 0 | RTL in Icarus | sequencer |
-| flow_routing | violations after detailed routing | at most 0 | 0 | 0 | routed sequencer | flow |
-| flow_slack_slow | worst setup or hold slack, slow Liberty, 5% derate | at least 0 ns | 0.297 ns | 0.297 ns (hold) | routed sequencer | flow |
-| flow_slack_fast | worst setup or hold slack, fast Liberty, 5% derate | at least 0 ns | 0.095 ns | 0.095 ns (hold) | routed sequencer | flow |
+| typical | 4 uA | 2.305 V | 0.994 us | 75.6% | 16 | 9.802 MHz |
+| typical | 6 uA | 2.306 V | 0.914 us | 74.6% | 8 | 10.094 MHz |
+| slow_cold | 4 uA | 2.026 V | 1.333 us | 78.1% | 24 | 9.325 MHz |
+| slow_cold | 6 uA | 2.027 V | 1.235 us | 76.0% | 11 | 9.450 MHz |
+| fast_hot | 4 uA | | | | 15 | 10.412 MHz |
+| fast_hot | 6 uA | | | | 5 | 10.175 MHz |
 
-The drawn core alone meets its own row, core_output (lowest VOUT of the core at 1.08 V and 100 uA, at least 1.95 V), with 2.059 V at typical, 2.035 V at slow_cold and 2.073 V at fast_hot on its extracted netlist (bench core of signoff/pump_core.toml).
+The IBIAS pin sinks the reference through a diode-connected NMOS, and the following table gives its voltage while it does (ibias_pin bench, oscillator running at the middle code). The bias generator must therefore keep its current with the pin at up to 0.42 V, which leaves it at least 0.66 V below VDD at 1.08 V.
 
-The stretch rows of the specification are printed by sign-off and gate nothing.
-
-| Row | Limit | Typical | Worst (corner) | Status |
+| Corner | 1.08 V, 4 uA | 1.08 V, 6 uA | 1.32 V, 4 uA | 1.32 V, 6 uA |
 |---|---|---|---|---|
-| efficiency_stretch | at least 78% | 76.4% | typical only | missed |
-| ready_time_stretch | at most 1 us | 0.707 us | 0.915 us (slow_cold) | met |
-| frequency_untrimmed | reported, code 16 | 9.148 to 10.637 MHz | 9.092 to 10.856 MHz over all corners | no limit |
+| typical | 0.265 V | 0.287 V | 0.262 V | 0.281 V |
+| slow_cold | 0.375 V | 0.413 V | 0.358 V | 0.375 V |
+| fast_hot | 0.173 V | 0.196 V | 0.172 V | 0.193 V |
 
-## 6. Typical curves
+## 6. Electrical characteristics
 
-The curves below come from the model bench (`make records`, one run at each corner on the commit of section 12, which gives the same figures as the CI run) and from the model driven with the parameters of those runs. Output against load is the model's settled output at the corner's supply from 0 to 300 uA, with the transistors' mean output at 100 uA as dots.
+The following table gives every row of the specification with its limit and its worst figure at each corner of the sign-off: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, capacitors low and resistors high) and fast_hot (ff, 1.32 V, 85 C, capacitors high and resistors low), over the row's samples and supplies. The figures come from the CI run named in section 13, and the table is written from its report by doc/results.py. The netlist column says what each bench holds, and in parentheses the word that signoff records for the run, "schematic" wherever a block that is not drawn yet takes part. The stretch rows are printed by sign-off and gate nothing.
+
+<!-- results fringepump -->
+<!-- generated by doc/results.py from signoff/fringepump.toml in the CI run at 0708bb3 -->
+| Row | Limit | typical | slow_cold | fast_hot | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| function_typical | at least 1.95 V | 2.305 V |  |  | whole circuit, pump_core, ready_detector and oscillator extracted, other blocks schematic (signoff: schematic) | pump |
+| function | at least 1.95 V | 2.305 V | 2.027 V | 2.559 V | whole circuit, pump_core, ready_detector and oscillator extracted, other blocks schematic (signoff: schematic) | pump |
+| output_min | at least 1.95 V | 2.053 V | 2.027 V | 2.068 V | whole circuit, pump_core, ready_detector and oscillator extracted, other blocks schematic (signoff: schematic) | pump |
+| ripple | at most 80 mV | 19.29 mV | 23.68 mV | 18.05 mV | whole circuit, pump_core, ready_detector and oscillator extracted, other blocks schematic (signoff: schematic) | pump |
+| ready_time | at most 2 us | 0.9497 us | 1.276 us | 0.7564 us | whole circuit, pump_core, ready_detector and oscillator extracted, other blocks schematic (signoff: schematic) | pump |
+| ready_accuracy | at most 10 % | 0.2589 % | 0.4723 % | 0.3705 % | whole circuit, pump_core, ready_detector and oscillator extracted, other blocks schematic (signoff: schematic) | pump |
+| ready_threshold | at least 1.75 | 1.81 | 1.81 | 1.811 | ready_detector extracted (signoff: configured) | ready |
+| frequency | 8.5 to 11.5 MHz | 9.332 to 10.43 MHz | 9.303 to 10.43 MHz | 9.356 to 10.52 MHz | oscillator extracted, divider and phase generator schematic (signoff: schematic) | trim |
+| efficiency | at least 70 % | 74.96 % |  |  | whole circuit, pump_core, ready_detector and oscillator extracted, other blocks schematic (signoff: schematic) | pump |
+| noload_current | at most 120 uA | 60.84 uA |  |  | whole circuit, pump_core, ready_detector and oscillator extracted, other blocks schematic (signoff: schematic) | noload |
+| powerdown_current | at most 500 nA |  |  | 236.4 nA | whole circuit, pump_core, ready_detector and oscillator extracted, other blocks schematic, routed sequencer (signoff: schematic) | powerdown |
+| model_agreement | at most 30 mV | 3.52 mV | 4.19 mV | 3.33 mV | model against the whole circuit, pump_core, ready_detector and oscillator extracted, other blocks schematic (signoff: schematic) | model |
+| sequencer_bench | at most 0 | 0 |  |  | RTL in Icarus (signoff: configured) | sequencer |
+| sequencer_reset | at most 0 | 0 |  |  | RTL in Icarus (signoff: configured) | sequencer |
+| flow_routing | at most 0 | 0 |  |  | routed sequencer (signoff: configured) | flow |
+| flow_slack_slow | at least 0 ns | 0.2965 ns |  |  | routed sequencer (signoff: configured) | flow |
+| flow_slack_fast | at least 0 ns | 0.0954 ns |  |  | routed sequencer (signoff: configured) | flow |
+| efficiency_stretch (stretch) | at least 78 % | 74.96 % |  |  | whole circuit, pump_core, ready_detector and oscillator extracted, other blocks schematic (signoff: schematic) | pump |
+| ready_time_stretch (stretch) | at most 1 us | 0.9497 us | 1.276 us | 0.7564 us | whole circuit, pump_core, ready_detector and oscillator extracted, other blocks schematic (signoff: schematic) | pump |
+| frequency_untrimmed (stretch) | reported | 9.602 to 11.7 MHz | 9.172 to 11.15 MHz | 9.934 to 12.23 MHz | oscillator extracted, divider and phase generator schematic (signoff: schematic) | trim |
+<!-- end results -->
+
+READY's trips are set above the 1.75 VDD that the specification asks, so that mismatch never brings either below it. On the drawn detector the rising trip lies between 1.810 and 1.841 VDD and the falling trip between 1.789 and 1.821 VDD over 10 mismatch samples at 1.08 and 1.32 V at every corner (rows ready_threshold and ready_falling_threshold), with about 0.02 VDD of hysteresis, and the model bench's runs without mismatch give 1.822 and 1.802 VDD at typical. READY is therefore asserted only once VOUT is at least 1.81 VDD, and deasserted at 1.79 VDD at the latest.
+
+The drawn blocks alone meet their own rows: core_output (pump_core, lowest VOUT at 1.08 V and 100 uA), detector_trip (ready_detector, rising trip over VDD) and oscillator_trimmed (oscillator, switching frequency after the trim search), as follows.
+
+<!-- results pump_core -->
+<!-- generated by doc/results.py from signoff/pump_core.toml in the CI run at 0708bb3 -->
+| Row | Limit | typical | slow_cold | fast_hot | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| core_output | at least 1.95 V | 2.059 V | 2.034 V | 2.073 V | pump_core extracted (signoff: layout) | core |
+| well_ties | at most 0 | 0 | 0 | 0 | pump_core extracted (signoff: layout) | wells |
+<!-- end results -->
+
+<!-- results ready_detector -->
+<!-- generated by doc/results.py from signoff/ready_detector.toml in the CI run at 0708bb3 -->
+| Row | Limit | typical | slow_cold | fast_hot | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| detector_trip | at least 1.75 | 1.81 | 1.81 | 1.811 | ready_detector extracted (signoff: layout) | ready |
+<!-- end results -->
+
+<!-- results oscillator -->
+<!-- generated by doc/results.py from signoff/oscillator.toml in the CI run at 0708bb3 -->
+| Row | Limit | typical | slow_cold | fast_hot | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| oscillator_trimmed | 8.5 to 11.5 MHz | 9.47 to 10.4 MHz | 9.327 to 10.3 MHz | 9.48 to 10.43 MHz | oscillator extracted, divider and phase generator schematic (signoff: schematic) | trim |
+<!-- end results -->
+
+The supply current divides between the blocks as in the following table, at typical with no load and at 100 uA (`make current-split`, records/current_split.txt). Each block is on its own ammeter, wired as in fringepump_analog, and the means are taken over the same last microsecond as the no-load and pump benches. pump_core, the ready detector and the oscillator are their merged extractions, and the other blocks are schematics.
+
+| Block | No load (uA) | 100 uA load (uA) |
+|---|---|---|
+| pump_core with its wells | 34.20 | 245.40 |
+| oscillator | 12.97 | 12.97 |
+| IBIAS reference, into the pin | 5.09 | 5.09 |
+| phase_generator | 4.49 | 4.49 |
+| ready_detector | 3.14 | 3.15 |
+| divider | 0.96 | 0.96 |
+| trim_select | under 0.001 | under 0.001 |
+| Total from VDD | 60.85 | 272.06 |
+
+The bench's load mirror sinks 105.60 uA, so the core draws 34.20 uA above twice the load, 3.41 pC per cycle at the trimmed 10.03 MHz, and the efficiency is 74.97%. The oscillator's comparator bias was doubled to drive its drawn wiring, which is most of the rise from the schematic's 7.1 uA. Three attempts at the efficiency stretch row are in doc/notes/efficiency-stretch-attempts.md.
+
+## 7. Typical curves
+
+The curves below come from the model bench (`make records`, one run at each corner on the commit of section 13, which gives the same figures as the CI run) and from the model driven with the parameters of those runs. Output against load is the model's settled output at the corner's supply from 0 to 300 uA, with the transistors' mean output at 100 uA as dots.
 
 ![Output against load](datasheet_output_load.png)
 
@@ -127,19 +202,36 @@ Efficiency at 100 uA against supply counts every block and the reference current
 
 ![Efficiency against supply](datasheet_efficiency_supply.png)
 
-## 7. Layout
+## 8. Layout
 
-pump_core is drawn and measures 559.6 x 379.3 um. The two halves are mirror images about the centre line, each flying capacitor is a 3 x 3 array of 75 x 75 um cap_cmim units, and the drivers, switches with their tie devices and boosters sit in one row below the arrays. The core is clean in the kit's DRC deck and matches its schematic in LVS. doc/pump_core_layout.md describes the floorplan, wells and straps.
+pump_core, the ready detector and the oscillator are drawn, each by a layout script of its own with the kit's PCells, and each is clean in the kit's DRC deck and matches its schematic in LVS. Every whole-circuit and block bench simulates their merged extractions. The drawn sizes and the estimates for the rest are given in the following table.
+
+| Block | Size | Area (mm2) | Source |
+|---|---|---|---|
+| pump_core | 559.6 x 379.3 um | 0.212 | drawn |
+| ready_detector | 166.9 x 194.8 um | 0.033 | drawn |
+| oscillator | 458.0 x 62.3 um | 0.029 | drawn |
+| reservoir | 11 units of 74 x 74 um with their spacing | about 0.070 | estimated |
+| trim sequencer | 172.1 x 172.1 um die of the flow | 0.030 | placed and routed |
+| trim_select with its four VTEST units | | about 0.025 | estimated |
+| divider, phase_generator | | about 0.010 each | estimated |
+| Macro | | about 0.42 before the top-level wiring | estimated |
+
+The estimate exceeds the plan's 0.34 mm2, mostly because the detector's and the oscillator's rows of unit devices are longer than their schematic sizes suggest. The MIM area is 104,626 um2 drawn in the three blocks and 82,140 um2 in the undrawn reservoir and VTEST units, 186,766 um2 in all. That is 107% of the 174,800 um2 per chip that rule MIM.gR recommends (SG13G2 Layout Rules, section 6.11), so a chip that places the macro holds no MIM of its own within that recommendation.
+
+pump_core's two halves are mirror images about the centre line, each flying capacitor is a 3 x 3 array of 75 x 75 um cap_cmim units, and the drivers, switches with their tie devices and boosters sit in one row below the arrays (doc/pump_core_layout.md). The ready detector's VOUT and VDD dividers are 17 rhigh units in one array in a common orientation with a dummy at each end, and its input pair is split A B B A in one n-well (doc/ready_detector_layout.md). The oscillator's charging mirror, the fixed part and the bias diode are unit devices in one row with dummies at both ends, beside the ramp and reference capacitors, and its comparator pair is split A B B A (doc/oscillator_layout.md).
 
 ![pump_core layout](pump_core_layout.png)
 
-The oscillator, divider, phase generator, ready detector, trim_select and the 90 pF reservoir are not drawn. The trim sequencer is placed and routed by the stock OpenROAD flow on sg13g2_stdcell (section 9).
+The MIM arrays must be kept clear by the integrator. The flying capacitors' bottom plates (Metal5) swing from VSS to VDD and their top plates (TopMetal1) from VDD to 2 VDD at the switching frequency, so a wire routed over the arrays on TopMetal2, or under them on Metal1 to Metal4, picks up a 1.2 V square wave at 10 MHz through the plate, and any capacitance added to a plate is charged every cycle: 0.1 pF more on a bottom plate costs about 1.2 uA from VDD at 1.2 V, about 0.4% of efficiency at full load. Every figure of section 6 was extracted without metal fill. The integrator must therefore route nothing over or under pump_core's arrays and the reservoir, and exclude fill there with the kit's nofill layers (Metal1 to Metal5, TopMetal1 and TopMetal2 nofill, datatype 23, or NoMetFiller, 160/0; SG13G2 Layout Rules, sections 5.18, 5.23 and 5.26), and check the chip's metal density rules (Mn.j, TM1.c and TM2.c) with the arrays excluded.
 
-## 8. Power-down
+The trim sequencer is placed and routed by the stock OpenROAD flow on sg13g2_stdcell (section 10). The macro has no top-level layout and no LEF yet.
 
-With EN low the oscillator stops, the divider is reset, every phase is held inactive, the drivers' header opens, both detector dividers and all bias are cut, READY is forced low and the IBIAS input floats. VOUT keeps its charge, apart from the load and leakage. The trim sequencer is powered through an HV PMOS header only while TEST is high, and isolation gates on VDD hold its outputs at the code multiplexer. The power-down current at fast_hot, with the routed sequencer behind its header, is given in section 5.
+## 9. Power-down
 
-## 9. Trim sequencer
+With EN low the oscillator stops, the divider is reset, every phase is held inactive, the drivers' header opens, both detector dividers and all bias are cut, READY is forced low and the IBIAS input floats. VOUT keeps its charge, apart from the load and leakage. The trim sequencer is powered through an HV PMOS header only while TEST is high, and isolation gates on VDD hold its outputs at the code multiplexer. The power-down current at fast_hot, with the routed sequencer behind its header, is given in section 6.
+
+## 10. Trim sequencer
 
 The sequencer sets the five code bits from the top. Each trial waits two reference cycles for the oscillator to settle and counts oscillator cycles over 16 reference cycles. A bit is kept while the count stays at or below 320 (20 MHz against 1 MHz). The code above the chosen one is always the last rejected trial, so its count is kept, and the nearer of the two counts to 320 gives the result. The residual error is therefore half a trim step. A count below 160 ends the search in a failed state, with TRIM_DONE low and TRIM_CODE at 0, and the oscillator returns to FUSE[4:0]. The counter runs on the oscillator clock and is started, stopped and read through two-flop synchronisers with a handshake. A search takes about 114 reference cycles, 114 us at 1 MHz, and one more trial of about 23 cycles when it ends at code 0.
 
@@ -151,8 +243,9 @@ The sequencer's figures are given in the following table.
 | Die | 172.1 x 172.1 um, 49% utilisation |
 | Setup slack, slow and fast Liberty | 21.9 ns, 23.6 ns |
 | Hold slack, slow and fast Liberty | 0.297 ns, 0.095 ns |
-| Code found on the corner sweeps of section 6 | 15 (typical), 16 (slow_cold), 14 (fast_hot) |
-| Code found on the trim bench's typical search | 15, as the ngspice search |
+| Code nearest 10 MHz on the corner sweeps of section 7 | 12 (typical), 15 (slow_cold), 9 (fast_hot) |
+| Code found by the ngspice search of the pump bench (CI run) | 12 (typical), 15 (slow_cold), 10 (fast_hot) |
+| Code found by the sequencer on the model of the macro at typical | 12, as the ngspice search |
 | VTEST in power-down at fast_hot | 0.05 mV |
 
 The clocks are constrained at 25 ns (osc_clk) and 1000 ns (ref_clk), asynchronous to each other, with each crossing bounded by one oscillator period and TRIM_START's path false, because it reaches only the reset synchronisers.
@@ -165,7 +258,7 @@ The sequencer runs from VTEST, which an HV PMOS header of 120/0.45 um in trim_se
 | Charge from the header over the carry edge's cycle | 2.93 pC | 2.48 pC |
 | Charge from the header over the cycle before it | 1.07 pC | 0.90 pC |
 
-## 10. Trim procedure
+## 11. Trim procedure
 
 The code is found on the tester at 27 C and 1.2 V and then programmed into the fuses. The steps are as follows.
 
@@ -179,7 +272,7 @@ The code is found on the tester at 27 C and 1.2 V and then programmed into the f
 8. Program the code into the fuses.
 9. With TEST low and FUSE[4:0] holding the code, check the switching frequency against 10 MHz within 15%. The macro has no clock pin, so the frequency is read from the ripple of VOUT or of the supply current, both at twice the switching frequency. Steps 2 to 7 can also be repeated, and the search must return the programmed code.
 
-## 11. Real-number model
+## 12. Real-number model
 
 model/fringepump_model.sv is a real-number SystemVerilog model of the pump and the ready detector. Its output and output resistance follow the supply and the switching frequency.
 
@@ -193,7 +286,7 @@ READY  = VOUT above the rising trip x VDD, below the falling trip x VDD, low for
 
 Rsw is taken linear in VDD between its values at 1.08 and 1.32 V. The switching frequency f is an input of the model, so Rout follows the trim code in the model of the macro, and the pump stops when f is 0. With EN low the load discharges Cout and READY is low.
 
-### 11.1 Parameters
+### 12.1 Parameters
 
 The model bench (benches/model.py, bench model of signoff/fringepump.toml) takes every parameter from block runs that it makes at the corner. The following table gives each parameter and its run.
 
@@ -210,11 +303,11 @@ The model bench (benches/model.py, bench model of signoff/fringepump.toml) takes
 
 The core run is one transient. The load steps from 50 to 150 uA at 1.08 V, the supply then steps to 1.32 V and the load back to 50 uA. Each level is the mean over the last two phase periods before the next step, and the bench stops if the two periods differ by more than 2 mV. The bench also prints the detector's timer alone (blanking_timer_us, VOUT stepped to 2 VDD at EN). READY comes 0.09 to 0.20 us later on the rising output than on the stepped one, because the VOUT tap follows the output through its divider, so the model uses tb.
 
-### 11.2 Comparison with the transistors
+### 12.2 Comparison with the transistors
 
-The whole circuit (extracted pump_core, every other block as its schematic) runs one transient in the same bench. VDD ramps up over 1 us, EN rises at 1.2 us with VOUT at ground, and a 100 uA kit mirror loads the output. At 2.6 us the supply steps in 100 ns to the far end of the range, which is 1.08 V at typical and fast_hot and 1.32 V at slow_cold, and the run ends at 3.8 us. The transistors' mean output is taken over the last four switching periods (between rising edges of Q) before the step and before the end, and the bench stops if their two halves differ by more than 2 mV, and the model is driven through the same step with the measured load currents in Icarus (model/supply_step_tb.sv). model.vout_error_mv, which the specification's row model_agreement holds to 30 mV, is the larger of the two windows' errors. The READY time error (model less transistors, from EN) is printed and gates nothing. No comparison point is one that a parameter was fitted on: the core was fitted alone at 50 and 150 uA, and the comparison is the whole circuit with its own clock chain and detector at 100 uA.
+The whole circuit (pump_core, the ready detector and the oscillator as their merged extractions, every other block as its schematic) runs one transient in the same bench. VDD ramps up over 1 us, EN rises at 1.2 us with VOUT at ground, and a 100 uA kit mirror loads the output. At 2.6 us the supply steps in 100 ns to the far end of the range, which is 1.08 V at typical and fast_hot and 1.32 V at slow_cold, and the run ends at 3.8 us. The transistors' mean output is taken over the last four switching periods (between rising edges of Q) before the step and before the end, and the bench stops if their two halves differ by more than 2 mV, and the model is driven through the same step with the measured load currents in Icarus (model/supply_step_tb.sv). model.vout_error_mv, which the specification's row model_agreement holds to 30 mV, is the larger of the two windows' errors. The READY time error (model less transistors, from EN) is printed and gates nothing. No comparison point is one that a parameter was fitted on: the core was fitted alone at 50 and 150 uA, and the comparison is the whole circuit with its own clock chain and detector at 100 uA.
 
-The parameters and the agreement are given in the following table, from the model bench in the CI run of section 12, with pump_core as its merged extracted netlist. `make records` runs the same bench (`signoff sim signoff/fringepump.toml model --corner CORNER --out build/records/model_CORNER`). The row is met at every corner with a margin of about 27 mV.
+The parameters and the agreement are given in the following table, from the model bench in the CI run at 37c3aa3, with pump_core as its merged extracted netlist and the detector and oscillator as schematics. With both drawn, the CI run of section 13 gives model_agreement as 3.52, 4.19 and 3.33 mV at typical, slow_cold and fast_hot. `make records` runs the same bench (`signoff sim signoff/fringepump.toml model --corner CORNER --out build/records/model_CORNER`). The row is met at every corner with a margin of at least 25.8 mV in both runs.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -242,7 +335,7 @@ The model's output differs from the transistors' by at most 3.1 mV at either sup
 
 The model takes both trips from the ready deck's run, never from constants. The planted fault ready_divider_unit_width (unit RO6 of the detector's VOUT divider drawn at twice its width) moves the rising trip from 1.821 to 1.705 VDD at typical. READY then rises before the deck's slow window (1.78 to 1.89 VDD), so the deck prints no rising trip and ready_threshold fails. The model bench's figure rise_ratio, the model's own rising trip, goes with it: the bench stops with "the ready run left no trip_ratio" and prints no vout_error_mv. CI reruns only ready_threshold under this fault, and the model bench was not run under it (the trip was checked on the ready deck alone with the patched schematic).
 
-### 11.3 Model of the macro
+### 12.3 Model of the macro
 
 model/fringepump_model_top.sv holds the pump model, an oscillator model and the trim sequencer's RTL (rtl/trim_sequencer.sv) behind the macro's pins. Its ports are listed in the following table.
 
@@ -259,19 +352,21 @@ model/fringepump_model_top.sv holds the pump model, an oscillator model and the 
 
 The oscillator model runs at twice the switching frequency of the transistor sweep at typical (tests/cases/oscillator_codes_typical.txt, made by `make oscillator-codes` and read at the start of a simulation through +oscillator_codes) only while EN is high and IBIAS is on. TEST selects the sequencer's code, otherwise FUSE[4:0], as trim_select does. While TEST is low the sequencer is held in reset and TRIM_CODE and TRIM_DONE are low. The pump uses the fit at typical.
 
-The testbench model/trim_procedure_tb.sv runs the procedure of section 10 on this model in Icarus and checks itself (bench trim_procedure of signoff/review_cases.toml, `make trim-procedure`). The search returns TRIM_CODE 15, which is the code of the ngspice trim search at typical (tests/cases/trim_search_typical.txt), with TRIM_DONE 113 us after TRIM_START. With the code on FUSE[4:0] the switching frequency is 9.92 MHz, and a second search returns the same code. With IBIAS off, and again with EN low, no TRIM_DONE comes within 200 us of TRIM_START. All 17 checks pass.
+The testbench model/trim_procedure_tb.sv runs the procedure of section 11 on this model in Icarus and checks itself (bench trim_procedure of signoff/review_cases.toml, `make trim-procedure`). The search returns TRIM_CODE 12, which is the code of the ngspice trim search at typical on the drawn oscillator (tests/cases/trim_search_typical.txt), with TRIM_DONE 113 us after TRIM_START. With the code on FUSE[4:0] the switching frequency is 9.99 MHz, the sweep's figure at code 12, and a second search returns the same code. With IBIAS off, and again with EN low, no TRIM_DONE comes within 200 us of TRIM_START. All 17 checks pass.
 
-The records that are too long for CI (the output from 0 to 300 uA and 20 sleep and wake cycles at each corner) use the model with the parameters of the runs above through `make model-records` and are kept in doc/model_records.md. The curves of section 6 that use the model bench were made again from the same runs by `make plots`, and the efficiency curve is now efficiency at 100 uA against supply (datasheet_efficiency_supply.png), because the bench no longer steps the load in the whole circuit.
+The records that are too long for CI (the output from 0 to 300 uA and 20 sleep and wake cycles at each corner) use the model with the parameters of the runs above through `make model-records` and are kept in doc/model_records.md. The curves of section 7 that use the model bench were made again from the same runs by `make plots`, and the efficiency curve is now efficiency at 100 uA against supply (datasheet_efficiency_supply.png), because the bench no longer steps the load in the whole circuit.
 
-## 12. Runs and what was not run
+## 13. Runs and what was not run
 
-Every figure of sections 5 and 8 comes from one run of .ci/run on a fresh clone of commit 37c3aa3 (`signoff run` on signoff/fringepump.toml, signoff/pump_core.toml and signoff/review_cases.toml, each SIGNOFF PASS). The flow's figures in section 9 come from the same run, and the VTEST figures from `make vtest`. The model's figures in section 11 come from the same CI run. The curves of section 6 and doc/model_records.md come from `make records`, `make model-records` and `make plots` on the sources before the whole-circuit decks took rshunt, whose model bench gave the same figures as the CI run but for 0.04 mV at slow_cold. The later commits of this revision change only documents.
+Every figure of sections 6 and 9 comes from one run of .ci/run on a fresh clone of commit 0708bb3 (`signoff run` on every configuration in signoff/: pump_core, ready_detector and review_cases SIGNOFF PASS, fringepump and oscillator SIGNOFF OPEN with only the items of signoff/pending open). The flow's figures in section 10 come from the same run, and the VTEST figures from `make vtest`, whose routed sequencer and trim_select are unchanged. The parameter table of section 12.2 is from the CI run at 37c3aa3, on the schematic detector and oscillator, and was not written again for this revision. The model bench of the CI run at 0708bb3 gives model_agreement as in section 6. The curves of section 7 and doc/model_records.md come from `make records`, `make model-records` and `make plots` on this revision's drawn blocks. The later commits of this revision change only documents, signoff/pending and the table generator doc/results.py.
+
+The current split of section 6 comes from `make current-split` (runs in build/current_split), the IBIAS range of section 5 from `make ibias-range` (runs in build/ibias_range), the pin loads of section 3 from `make pin-loads` and EN's levels from `make en-threshold`, all run outside CI on the drawn detector and oscillator at commit 0981104 or later, whose circuits and bench stimuli equal those of the CI run (the later commits add only ngspice's CPU count to some decks). The frequency row was not run with mismatch at the ends of the IBIAS range, the no-load bench was not run there, and the pump bench did not run at fast_hot there.
 
 The following were not run, and no figure in this datasheet rests on them.
 
-- The trim procedure of section 10 was not simulated end to end with the transistor oscillator and the routed sequencer together. It runs end to end in Icarus on the model of the macro (section 11.3), whose oscillator model follows the transistor sweep of section 6, and picks the same code as the ngspice trim search at typical.
+- The trim procedure of section 11 was not simulated end to end with the transistor oscillator and the routed sequencer together. It runs end to end in Icarus on the model of the macro (section 12.3), whose oscillator model follows the transistor sweep of section 7, and picks the same code as the ngspice trim search at typical.
 - The routed sequencer was simulated in SPICE unpowered in the power-down bench, and powered only over the five oscillator edges of the VTEST testbench, at typical and slow_cold. fast_hot was not run there, and the testbench holds trim_select and the sequencer alone, with the oscillator replaced by a clock source. Its timing comes from OpenSTA on the flow's parasitics, one extraction corner for both timing corners, and no gate-level simulation with delays was run.
-- Only pump_core is drawn. The other blocks and the reservoir are schematics with estimated wire loads, and the macro has no layout of its own, so no DRC, LVS or extraction of the whole macro was run.
+- Only pump_core, the ready detector and the oscillator are drawn. The divider, phase generator, trim_select and the reservoir are schematics with estimated wire loads, the wiring between blocks is estimated, and the macro has no layout of its own, so no DRC, LVS or extraction of the whole macro was run.
 - No noise analysis and no latch-up or substrate-injection simulation was run. In the first cycles after EN the switch wells of the extracted core forward-bias for a few nanoseconds (signoff/pending, core_well_forward_bias).
 - Mismatch samples were run only where the specification asks for them (ready trips and trimmed frequency).
 - The model bench and the whole-circuit benches ran at the three sign-off corners only. The block benches also ran at the crossings of the ranges, outside CI, in doc/crossings.md.
