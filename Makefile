@@ -272,6 +272,15 @@ ibias-range-record:
 	bash benches/ibias_range.sh $(IBIAS_OUT) $(IBIAS_LOW) $(IBIAS_HIGH) $(IBIAS_RUNS) record
 	cp $(IBIAS_OUT)/ibias_range.txt records/ibias_range.txt
 
+# READY through a rising supply slew at slow_cold, full load
+.PHONY: ready-slew
+SLEW_OUT   ?= build/ready_slew
+SLEW_TIMES ?= 100n 300n 1u
+
+ready-slew: netlists merged
+	bash benches/ready_slew.sh $(SLEW_OUT) $(SLEW_TIMES)
+	cp $(SLEW_OUT)/ready_slew.txt records/ready_slew.txt
+
 # results tables of README.md from the sign-off reports in build/signoff
 RESULTS_RUN ?= the last sign-off run in build/signoff
 .PHONY: results

@@ -16,6 +16,7 @@ STALL = "Timestep too small"
 SUPPLY_LOW_V = 1.08
 SUPPLY_HIGH_V = 1.32
 SUPPLY_TYPICAL_V = 1.2
+READY_RATIO = 1.75
 SETTLED_MV = 2.0
 CORE_PERIODS = 2
 STEP_PERIODS = 4
@@ -325,14 +326,14 @@ tran 0.2n {t_stop} 0 0.2n uic
 rusage time
 let supply_power = -v(vdd) * i(vtrimdelta)
 let load_power = v(vout) * i(vload)
-wrdata step.txt v(vout) i(vload) v(en) v(ready) v(xdut.q) supply_power load_power
+wrdata step.txt v(vout) i(vload) v(en) v(ready) v(xdut.q) supply_power load_power v(vdd)
 echo "corner_vdd = $&vdd_corner"
 .endc
 .end
 """
 
 WAVE_COLUMNS = ("v(vout)", "i(vload)", "v(en)", "v(ready)", "v(xdut.q)",
-                "supply_power", "load_power")
+                "supply_power", "load_power", "v(vdd)")
 
 
 def code_lines(code, vdd_source="vdd_corner"):
@@ -542,6 +543,30 @@ def step_windows(columns, vdd, far):
     return windows, t_ready
 
 
+def ready_after_step(columns, start=T_STEP_S):
+    """Lowest VOUT/VDD from the step on, and READY's time high below 1.75 VDD and low."""
+    times = columns["time"]
+    if not times[0] <= start < times[-1]:
+        raise ValueError(f"step at {start} outside the run")
+    lowest = math.inf
+    wrong = low = 0.0
+    for k in range(len(times) - 1):
+        if times[k + 1] <= start:
+            continue
+        span = times[k + 1] - max(times[k], start)
+        vdd = columns["v(vdd)"][k]
+        if vdd <= 0:
+            raise ValueError(f"no supply at {times[k]}")
+        ratio = columns["v(vout)"][k] / vdd
+        lowest = min(lowest, ratio)
+        if columns["v(ready)"][k] > 0.5 * vdd:
+            if ratio < READY_RATIO:
+                wrong += span
+        else:
+            low += span
+    return lowest, wrong, low
+
+
 def window_errors_mv(model_means, transistor_means):
     """Signed error of each window, model less transistors, and the larger size."""
     if len(model_means) != len(transistor_means) or not model_means:
@@ -660,6 +685,7 @@ def main():
                     whole_circuit_deck(header, netlist, root, code, far, "option method=trap"))
     columns = checked("whole circuit", read_columns, os.path.join(folder, "step.txt"), WAVE_COLUMNS)
     windows, t_ready = checked("whole circuit", step_windows, columns, vdd, far)
+    lowest_ratio, ready_wrong, ready_low = checked("whole circuit", ready_after_step, columns)
 
     # model through the same step
     parameters = dict(core)
@@ -715,6 +741,9 @@ def main():
         print(f"error_{label}_mv = {error:.2f}")
         print(f"efficiency_{label}_pct = {100 * window['efficiency']:.2f}")
     print(f"t_ready_us = {t_ready * 1e6:.4f}")
+    print(f"step_lowest_ratio = {lowest_ratio:.4f}")
+    print(f"step_ready_wrong_ns = {ready_wrong * 1e9:.2f}")
+    print(f"step_ready_low_ns = {ready_low * 1e9:.2f}")
     print(f"model_t_ready_us = {model_t_ready * 1e6:.4f}")
     print(f"t_ready_error_us = {(model_t_ready - t_ready) * 1e6:.4f}")
     print(f"vout_error_mv = {worst:.2f}")

@@ -352,6 +352,27 @@ def synthetic_step(vdd=1.2, far=1.08, corner_level=2.30, far_level=2.05, t_ready
         columns["v(xdut.q)"].append(supply if (t % 100e-9) >= 50e-9 else 0.0)
         columns["supply_power"].append(2.0 * vout * 105e-6)
         columns["load_power"].append(vout * 105e-6)
+        columns["v(vdd)"].append(supply)
+    return columns
+
+
+def lagging_step(dips):
+    """Supply stepped from 1.08 to 1.32 V, VOUT at 2.2 V but for the given dips."""
+    step = 1e-9
+    columns = {name: [] for name in ("time",) + model.WAVE_COLUMNS}
+    for k in range(int(round(model.T_STOP_S / step)) + 1):
+        t = k * step
+        supply = 1.08 if t < model.T_STEP_S else 1.32
+        vout, ready = 2.2 * supply / 1.08 if t < model.T_STEP_S else 2.4, supply
+        for start, stop, level, ready_high in dips:
+            if start <= t < stop:
+                vout, ready = level, supply if ready_high else 0.0
+        for name in model.WAVE_COLUMNS:
+            columns[name].append(0.0)
+        columns["time"].append(t)
+        columns["v(vout)"][-1] = vout
+        columns["v(ready)"][-1] = ready
+        columns["v(vdd)"][-1] = supply
     return columns
 
 
@@ -387,6 +408,43 @@ class Step(unittest.TestCase):
                               for t, v in zip(columns["time"], columns["v(vout)"])]
         with self.assertRaises(ValueError):
             model.step_windows(columns, 1.2, 1.08)
+
+    def test_ready_high_below_trip(self):
+        t = model.T_STEP_S
+        columns = lagging_step([(t, t + 200e-9, 2.2, True), (t + 200e-9, t + 300e-9, 2.2, False)])
+        lowest, wrong, low = model.ready_after_step(columns)
+        self.assertAlmostEqual(lowest, 2.2 / 1.32, delta=1e-6)
+        self.assertAlmostEqual(wrong, 200e-9, delta=2e-9)
+        self.assertAlmostEqual(low, 100e-9, delta=2e-9)
+
+    def test_ready_low_below_trip_not_wrong(self):
+        t = model.T_STEP_S
+        columns = lagging_step([(t, t + 200e-9, 2.2, False)])
+        _, wrong, low = model.ready_after_step(columns)
+        self.assertEqual(wrong, 0.0)
+        self.assertAlmostEqual(low, 200e-9, delta=2e-9)
+
+    def test_before_step_not_counted(self):
+        t = model.T_STEP_S
+        columns = lagging_step([(t - 300e-9, t - 100e-9, 1.5, True)])
+        lowest, wrong, low = model.ready_after_step(columns)
+        self.assertAlmostEqual(lowest, 2.4 / 1.32, delta=1e-6)
+        self.assertEqual((wrong, low), (0.0, 0.0))
+
+    def test_lowest_ratio_either_order(self):
+        t = model.T_STEP_S
+        first = model.ready_after_step(lagging_step(
+            [(t, t + 50e-9, 2.1, True), (t + 100e-9, t + 150e-9, 2.3, True)]))[0]
+        second = model.ready_after_step(lagging_step(
+            [(t, t + 50e-9, 2.3, True), (t + 100e-9, t + 150e-9, 2.1, True)]))[0]
+        self.assertAlmostEqual(first, 2.1 / 1.32, delta=1e-6)
+        self.assertAlmostEqual(second, 2.1 / 1.32, delta=1e-6)
+
+    def test_no_supply_fails(self):
+        columns = lagging_step([])
+        columns["v(vdd)"] = [0.0] * len(columns["time"])
+        with self.assertRaises(ValueError):
+            model.ready_after_step(columns)
 
     def test_far_supply(self):
         self.assertEqual(model.far_supply(1.2), 1.08)
