@@ -10,19 +10,57 @@ EN low forces Q low through the NOR of the master and the NAND of the slave.
 Logic devices are near minimum size because the load is one phase generator input.} -120 -450 0 0 0.3 0.3 {}
 T {reset inverter} 0 -330 0 0 0.25 0.25 {}
 T {clock inverters} 320 -330 0 0 0.25 0.25 {}
-T {drives four gates} 600 20 0 0 0.2 0.2 {}
 T {master input gate, open while CLK is low} 820 -330 0 0 0.25 0.25 {}
 T {master NOR, reset} 1300 -330 0 0 0.25 0.25 {}
-T {two in series} 1440 -140 0 0 0.2 0.2 {}
 T {master keeper} 1720 -330 0 0 0.25 0.25 {}
-T {keeper gates, open while the input gate is shut} 2040 50 0 0 0.2 0.2 {}
 T {slave input gate, open while CLK is high} 2520 -330 0 0 0.25 0.25 {}
 T {slave NAND, reset} 3060 -330 0 0 0.25 0.25 {}
-T {two in series} 3200 130 0 0 0.2 0.2 {}
 T {slave output and keeper gate} 3480 -330 0 0 0.25 0.25 {}
 T {output buffers, one stage each} 4280 -330 0 0 0.25 0.25 {}
-T {drive the phase generator inputs} 4300 270 0 0 0.2 0.2 {}
-T {estimated wire loads} 4900 -330 0 0 0.25 0.25 {}
+T {twice MN1,
+equal edges} 90 -190 0 0 0.2 0.2 {}
+T {minimum, drives
+MP6 and MN6} 90 120 0 0 0.2 0.2 {}
+T {twice MN2} 410 -190 0 0 0.2 0.2 {}
+T {minimum, light
+load on CLK} 410 120 0 0 0.2 0.2 {}
+T {twice MN3} 590 -190 0 0 0.2 0.2 {}
+T {twice minimum,
+drives four gates} 590 120 0 0 0.2 0.2 {}
+T {minimum} 905 40 0 0 0.2 0.2 {}
+T {twice MN4} 1045 40 0 0 0.2 0.2 {}
+T {in series,
+twice MP1} 1500 -200 0 0 0.2 0.2 {}
+T {as MP5} 1500 -100 0 0 0.2 0.2 {}
+T {minimum,
+in parallel} 1430 120 0 0 0.2 0.2 {}
+T {as MN5} 1650 120 0 0 0.2 0.2 {}
+T {keeper, small
+load on master_b} 1810 -190 0 0 0.2 0.2 {}
+T {half minimum,
+keeper} 1810 120 0 0 0.2 0.2 {}
+T {half minimum} 2025 40 0 0 0.2 0.2 {}
+T {twice MN8} 2165 40 0 0 0.2 0.2 {}
+T {minimum} 2665 40 0 0 0.2 0.2 {}
+T {twice MN9} 2805 40 0 0 0.2 0.2 {}
+T {in parallel,
+as MP1} 3190 -190 0 0 0.2 0.2 {}
+T {as MP10} 3410 -190 0 0 0.2 0.2 {}
+T {in series,
+twice MN1} 3260 90 0 0 0.2 0.2 {}
+T {as MN10} 3260 190 0 0 0.2 0.2 {}
+T {twice MN12} 3570 -190 0 0 0.2 0.2 {}
+T {minimum} 3570 120 0 0 0.2 0.2 {}
+T {half minimum} 3785 40 0 0 0.2 0.2 {}
+T {twice MN13} 3925 40 0 0 0.2 0.2 {}
+T {drives the phase
+generator input
+and its wire} 4370 -200 0 0 0.2 0.2 {}
+T {half MP14,
+equal edges} 4370 120 0 0 0.2 0.2 {}
+T {as MP14, so Q
+and QB match} 4690 -190 0 0 0.2 0.2 {}
+T {as MN14} 4690 120 0 0 0.2 0.2 {}
 N 40 -80 40 0 {lab=EN}
 N 40 0 40 80 {lab=EN}
 N 80 -50 80 0 {lab=rst}
@@ -236,18 +274,6 @@ N 4320 -240 4360 -240 {lab=VDD}
 N 4360 -240 4680 -240 {lab=VDD}
 N 4320 240 4360 240 {lab=VSS}
 N 4360 240 4680 240 {lab=VSS}
-N 4940 -110 4940 -140 {lab=clki}
-N 4940 -50 4940 -20 {lab=VSS}
-N 5060 -110 5060 -140 {lab=clkb}
-N 5060 -50 5060 -20 {lab=VSS}
-N 5180 -110 5180 -140 {lab=Q}
-N 5180 -50 5180 -20 {lab=VSS}
-N 5300 -110 5300 -140 {lab=QB}
-N 5300 -50 5300 -20 {lab=VSS}
-N 4900 -20 4940 -20 {lab=VSS}
-N 4940 -20 5060 -20 {lab=VSS}
-N 5060 -20 5180 -20 {lab=VSS}
-N 5180 -20 5300 -20 {lab=VSS}
 C {devices/iopin.sym} -200 -220 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -180 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -120 0 0 {name=p3 lab=EN}
@@ -299,11 +325,6 @@ C {devices/lab_pin.sym} 4580 0 0 0 {name=l42 sig_type=std_logic lab=qi}
 C {devices/lab_pin.sym} 4760 0 0 1 {name=l43 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 4320 -240 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 4320 240 0 0 {name=l45 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4940 -140 0 0 {name=l46 sig_type=std_logic lab=clki}
-C {devices/lab_pin.sym} 5060 -140 0 0 {name=l47 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 5180 -140 0 0 {name=l48 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 5300 -140 0 0 {name=l49 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 4900 -20 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -80 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 80 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -80 0 0 {name=MP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -334,8 +355,4 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 4340 -80 0 0 {name=MP14 l=0.13u w=1.0u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 4340 80 0 0 {name=MN14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4660 -80 0 0 {name=MP15 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4660 80 0 0 {name=MN15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 4940 -80 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 5060 -80 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 5180 -80 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 5300 -80 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
 C {devices/title.sym} -200 430 0 0 {name=l1 author="fringepump"}
