@@ -19,7 +19,7 @@ END = "<!-- end results -->"
 
 # The netlist that each bench simulates, in the words of the tables. signoff
 # records one word for a run's netlists, given after it in parentheses.
-WHOLE = "whole circuit, pump_core, ready_detector and oscillator extracted, other blocks schematic"
+WHOLE = "whole circuit, pump_core, ready_detector, oscillator and divider extracted, other blocks schematic"
 HOLDS = {
     "pump":           WHOLE,
     "noload":         WHOLE,
@@ -33,7 +33,8 @@ HOLDS = {
     "ready_wake":     "ready_detector extracted",
     "ready_step":     "ready_detector extracted",
     "ready_en_level": "ready_detector extracted",
-    "trim":           "oscillator extracted, divider and phase generator schematic",
+    "trim":           "oscillator and divider extracted, phase generator schematic",
+    "divider":        "divider extracted",
     "sequencer":      "RTL in Icarus",
     "trim_procedure": "model and RTL in Icarus",
     "flow":           "routed sequencer",
