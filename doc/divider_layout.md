@@ -55,4 +55,23 @@ The row divider_duty runs the divider testbench (benches/divider.sp) on the merg
 | slow_cold | 50.114% | 50.028% | 418 ps | 2.50 uA |
 | fast_hot | 50.049% | 50.013% | 170 ps | 3.16 uA |
 
-The duty cycle is the same in every period of a run within the printed digits. The limit is 49 to 51%. On the schematic, which no longer carries wire loads, the supply current is 0.80 uA at typical and QB follows Q by 52 ps. Each run of the testbench on the merged netlist took 6 to 8 s of analysis time by ngspice's own count (`rusage time` in the deck).
+The duty cycle is the same in every period of a run within the printed digits. The limit is 49 to 51%. On the schematic, which no longer carries wire loads, the supply current is 0.80 uA at typical and QB follows Q by 52 ps. Each run of the testbench on the merged netlist took 3.8 to 4.0 s of analysis time by ngspice's own count (`rusage time` in the deck), in the sign-off run at b7b88c6 (`signoff run signoff/divider.toml -j 2`).
+
+## 5. In the macro
+
+The merged netlist stands for the divider in every configuration that simulates it: the oscillator's trim bench and the macro's, review and crossing benches. The following table compares the drawn divider with its schematic at typical, each pair from two `signoff sim` runs of the same bench on the cells of 2cc6c8b, the second with the divider simulated from its schematic. The trim bench ran its four supply and temperature points (`signoff sim signoff/oscillator.toml trim --corner typical -j 1`), and the pump bench ran at 1.2 V (`signoff sim signoff/fringepump.toml pump --corner typical --at vdd=1.2 -j 1`).
+
+| Figure | Divider drawn | Divider schematic |
+|---|---|---|
+| trim.fsw_mhz | 9.473 to 10.401 MHz | 9.470 to 10.398 MHz |
+| trim.trim_code | 12 | 12 |
+| pump.vout_v | 2.3052 V | 2.3052 V |
+| pump.ripple_mv | 19.38 mV | 19.29 mV |
+| pump.t_ready_us | 0.9486 us | 0.9498 us |
+| pump.vout_error_pct | 0.480% | 0.235% |
+| pump.idd_ua | 273.93 uA | 271.88 uA |
+| pump.efficiency_pct | 74.46% | 75.02% |
+
+The whole circuit draws 2.05 uA more with the drawn divider, close to the 1.97 uA by which the divider alone exceeds its schematic at typical (section 4), and this costs 0.56 points of efficiency. READY asserts 1.2 ns earlier with VOUT 5.6 mV lower, so the ready accuracy figure doubles while staying far inside its 10% limit. The trim search keeps the same code.
+
+The CPU time of one trim run at typical was 29.4 to 38.6 s with the drawn divider and 26.5 to 29.3 s with the schematic, by ngspice's count, on a machine shared with other runs. The two decks of the -40 C, 1.32 V point were then run twice by hand, drawn and schematic side by side, which gave 32.1 and 33.1 s drawn against 29.5 and 31.5 s schematic, so the drawn divider adds about 5 to 9% to a trim run. One pump run took 338 s drawn and 363 s schematic, a difference within the spread of the shared machine.
