@@ -12,8 +12,9 @@ T {drives ten gates and the header} 70 -240 0 0 0.2 0.2 {}
 T {sequencer supply header} 240 -420 0 0 0.25 0.25 {}
 T {thick oxide leaks about two decades less than thin when off;
 wide for a small drop at the sequencer current at slow_cold} 240 -140 0 0 0.2 0.2 {}
-T {VTEST decoupling beside the sequencer's decap cells,
-for the charge of the counter's largest carry} 240 -20 0 0 0.2 0.2 {}
+T {VTEST decoupling beside the sequencer's decap cells, for the charge of the counter's largest carry.
+Thin-oxide NMOS in inversion, 6.2 pF each at slow_cold, so 25 pF in 2048 um2 with no MIM.
+Channels of 4 um keep the inversion layer's RC near 0.1 ns. The gates leak only in test mode.} 240 -20 0 0 0.2 0.2 {}
 T {bit 0: TEST ? SEARCH0 : FUSE0} 620 -420 0 0 0.25 0.25 {}
 T {TEST low opens this stack, so a floating SEARCH draws no current} 620 -20 0 0 0.2 0.2 {}
 T {bit 1: TEST ? SEARCH1 : FUSE1} 620 40 0 0 0.25 0.25 {}
@@ -616,16 +617,24 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1540 0 0 {name=MP4e l=0.13u w=0.4u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1540 0 1 {name=MP4f l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1640 0 0 {name=MN4e l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1740 0 0 {name=MN4f l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 280 100 0 0 {name=CT1 model=cap_cmim w=74u l=74u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 280 70 3 1 {name=lct1a sig_type=std_logic lab=VTEST}
-C {devices/lab_pin.sym} 280 130 1 1 {name=lct1b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 360 100 0 0 {name=CT2 model=cap_cmim w=74u l=74u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 360 70 3 1 {name=lct2a sig_type=std_logic lab=VTEST}
-C {devices/lab_pin.sym} 360 130 1 1 {name=lct2b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 440 100 0 0 {name=CT3 model=cap_cmim w=74u l=74u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 440 70 3 1 {name=lct3a sig_type=std_logic lab=VTEST}
-C {devices/lab_pin.sym} 440 130 1 1 {name=lct3b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 520 100 0 0 {name=CT4 model=cap_cmim w=74u l=74u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 70 3 1 {name=lct4a sig_type=std_logic lab=VTEST}
-C {devices/lab_pin.sym} 520 130 1 1 {name=lct4b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MC1 l=4u w=128u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 100 0 0 {name=lmc1g sig_type=std_logic lab=VTEST}
+C {devices/lab_pin.sym} 320 70 0 1 {name=lmc1d sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 100 0 1 {name=lmc1b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 130 0 1 {name=lmc1s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 100 0 0 {name=MC2 l=4u w=128u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 360 100 0 0 {name=lmc2g sig_type=std_logic lab=VTEST}
+C {devices/lab_pin.sym} 400 70 0 1 {name=lmc2d sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 100 0 1 {name=lmc2b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 130 0 1 {name=lmc2s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 100 0 0 {name=MC3 l=4u w=128u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 100 0 0 {name=lmc3g sig_type=std_logic lab=VTEST}
+C {devices/lab_pin.sym} 480 70 0 1 {name=lmc3d sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 100 0 1 {name=lmc3b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 130 0 1 {name=lmc3s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 100 0 0 {name=MC4 l=4u w=128u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 100 0 0 {name=lmc4g sig_type=std_logic lab=VTEST}
+C {devices/lab_pin.sym} 560 70 0 1 {name=lmc4d sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 560 100 0 1 {name=lmc4b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 560 130 0 1 {name=lmc4s sig_type=std_logic lab=VSS}
 C {devices/title.sym} -400 1950 0 0 {name=l1 author="fringepump"}
