@@ -20,3 +20,15 @@ Four 74 x 74 um cap_cmim units were added on VTEST in trim_select (29.6 pF at sl
 The MIM units add about 0.022 mm2 to the macro's MIM, which already stands at 94% of what rule MIM.gR recommends for a chip, so the chip's own MIM check must count them. The decap cells alone would need the sequencer's core utilisation lowered to about 25% for the same capacitance.
 
 With the second attempt the carry edge's cycle drew 2.93 pC at typical and 2.48 pC at slow_cold, and the power-down current at fast_hot went from 229.3 to 230.1 nA (`signoff sim signoff/fringepump.toml powerdown --corner fast_hot`), because the wider header leaks a little more into VTEST.
+
+## 4. MOS decoupling in place of the MIM units
+
+The four MIM units took the macro's MIM to about 107% of the 174,800 um2 per chip that rule MIM.gR recommends. They were replaced by four thin-oxide NMOS of 128/4 um behind the header, gate on VTEST and source, drain and body on VSS, 25.0 pF at slow_cold and 25.7 pF at typical in 2048 um2 of gate (doc/trim_select_layout.md). Their gate leakage of 0.07 to 8.1 uA flows only in test mode, because VTEST sits at 0 V with TEST low. The header stays at 120/0.45 um.
+
+The VTEST testbench was run again with trim_select drawn and extracted (`make vtest` on commit c9027be, record in records/vtest.txt). The following table adds that run to the attempts above.
+
+| Attempt | Header | Decoupling on VTEST | Lowest VTEST, typical | Lowest VTEST, slow_cold |
+|---|---|---|---|---|
+| 3 | 120/0.45 um, drawn | 697 decap cells and 4 thin-oxide NMOS of 128/4 um, drawn | 1.1565 V (96.4%) | 1.0415 V (96.4%) |
+
+The lowest VTEST falls on the carry edge at both corners. The carry edge's cycle drew 2.95 pC at typical and 2.50 pC at slow_cold, against 1.07 pC and 0.90 pC for the cycle before it. The header drop at the mean current of 57 uA is 12.0 mV at slow_cold on the extracted block (row header_drop of signoff/trim_select.toml).
