@@ -79,7 +79,7 @@ Stresses beyond the following ratings can damage the macro. The ratings are limi
 | TRIM_CODE[4:0], TRIM_DONE | -0.3 | VTEST + 0.3 | V | drains of the sequencer's output cells. VTEST is 0 V outside test mode, so these pins must not be driven then |
 | Junction temperature | -40 | 125 | C | the thin-oxide gate rating of 1.65 V is given at 125 C |
 
-Every capacitor is a cap_cmim with a breakdown of at least 15 V, far beyond these ratings. No ESD protection is placed in the macro, because every pin is an on-chip net of the transceiver. The output current into a short from VOUT to VSS is not rated and was not simulated.
+Every capacitor but the VTEST decoupling is a cap_cmim with a breakdown of at least 15 V, far beyond these ratings. The VTEST decoupling is thin-oxide NMOS gates on VTEST, which never exceeds VDD, so the VDD rating covers it. No ESD protection is placed in the macro, because every pin is an on-chip net of the transceiver. The output current into a short from VOUT to VSS is not rated and was not simulated.
 
 ## 5. Operating conditions
 
@@ -204,7 +204,7 @@ Efficiency at 100 uA against supply counts every block and the reference current
 
 ## 8. Layout
 
-pump_core, the ready detector and the oscillator are drawn, each by a layout script of its own with the kit's PCells, and each is clean in the kit's DRC deck and matches its schematic in LVS. Every whole-circuit and block bench simulates their merged extractions. The drawn sizes and the estimates for the rest are given in the following table.
+pump_core, the ready detector, the oscillator and trim_select are drawn, each by a layout script of its own with the kit's PCells, and each is clean in the kit's DRC deck and matches its schematic in LVS. Every whole-circuit and block bench simulates the merged extractions of the first three. trim_select's merged extraction is simulated in its own sign-off and in the VTEST testbench, and the whole-circuit benches still simulate its schematic. The drawn sizes and the estimates for the rest are given in the following table.
 
 | Block | Size | Area (mm2) | Source |
 |---|---|---|---|
@@ -213,11 +213,11 @@ pump_core, the ready detector and the oscillator are drawn, each by a layout scr
 | oscillator | 458.0 x 62.3 um | 0.029 | drawn |
 | reservoir | 11 units of 74 x 74 um with their spacing | about 0.070 | estimated |
 | trim sequencer | 172.1 x 172.1 um die of the flow | 0.030 | placed and routed |
-| trim_select with its four VTEST units | | about 0.025 | estimated |
+| trim_select | 167.9 x 138.0 um | 0.023 | drawn |
 | divider, phase_generator | | about 0.010 each | estimated |
 | Macro | | about 0.42 before the top-level wiring | estimated |
 
-The estimate exceeds the plan's 0.34 mm2, mostly because the detector's and the oscillator's rows of unit devices are longer than their schematic sizes suggest. The MIM area is 104,626 um2 drawn in the three blocks and 82,140 um2 in the undrawn reservoir and VTEST units, 186,766 um2 in all. That is 107% of the 174,800 um2 per chip that rule MIM.gR recommends (SG13G2 Layout Rules, section 6.11), so a chip that places the macro holds no MIM of its own within that recommendation.
+The estimate exceeds the plan's 0.34 mm2, mostly because the detector's and the oscillator's rows of unit devices are longer than their schematic sizes suggest. The MIM area is 104,626 um2 drawn (104,186 um2 in pump_core's flying capacitors and boosters, 324 um2 in the ready detector and 116 um2 in the oscillator) and 60,236 um2 in the 11 undrawn reservoir units, 164,862 um2 in all. That is 94.3% of the 174,800 um2 per chip that rule MIM.gR recommends (SG13G2 Layout Rules, section 6.11), so a chip that places the macro has about 9,900 um2 of MIM left within that recommendation. The drawn figure is the merged MIM layer (36/0) of each block's GDS, counted with KLayout. trim_select holds no MIM.
 
 pump_core's two halves are mirror images about the centre line, each flying capacitor is a 3 x 3 array of 75 x 75 um cap_cmim units, and the drivers, switches with their tie devices and boosters sit in one row below the arrays (doc/pump_core_layout.md). The ready detector's VOUT and VDD dividers are 17 rhigh units in one array in a common orientation with a dummy at each end, and its input pair is split A B B A in one n-well (doc/ready_detector_layout.md). The oscillator's charging mirror, the fixed part and the bias diode are unit devices in one row with dummies at both ends, beside the ramp and reference capacitors, and its comparator pair is split A B B A (doc/oscillator_layout.md).
 
@@ -250,12 +250,12 @@ The sequencer's figures are given in the following table.
 
 The clocks are constrained at 25 ns (osc_clk) and 1000 ns (ref_clk), asynchronous to each other, with each crossing bounded by one oscillator period and TRIM_START's path false, because it reaches only the reset synchronisers.
 
-The sequencer runs from VTEST, which an HV PMOS header of 120/0.45 um in trim_select feeds from VDD while TEST is high. VTEST is decoupled by the 697 decap cells that the flow places in the sequencer and by four cap_cmim units of 74 x 74 um in trim_select, about 52 pF in all at slow_cold. Its timing is signed off at the 1.08 V Liberty, so VTEST must stay within 5% of VDD. The worst edge is the counter's carry from 1023 to 1024, on which every count bit toggles, with a reference clock edge on the same oscillator edge. The VTEST testbench runs the routed netlist with its wire loads from the flow's SPEF behind the header, from count 1019 through that carry, with both clocks fed through 1 kohm with 1 ns edges. Its results are given in the following table (`make vtest`, record in records/vtest.txt).
+The sequencer runs from VTEST, which an HV PMOS header of 120/0.45 um in trim_select feeds from VDD while TEST is high. VTEST is decoupled by the 697 decap cells that the flow places in the sequencer and by four thin-oxide NMOS of 128/4 um in trim_select, about 48 pF in all at slow_cold, with no MIM. Its timing is signed off at the 1.08 V Liberty, so VTEST must stay within 5% of VDD. The worst edge is the counter's carry from 1023 to 1024, on which every count bit toggles, with a reference clock edge on the same oscillator edge. The VTEST testbench runs the routed netlist with its wire loads from the flow's SPEF behind the extracted trim_select, from count 1019 through that carry, with both clocks fed through 1 kohm with 1 ns edges. Its results are given in the following table (`make vtest`, record in records/vtest.txt).
 
 | Figure | typical | slow_cold |
 |---|---|---|
-| Lowest VTEST | 1.161 V (96.8% of 1.2 V) | 1.044 V (96.7% of 1.08 V) |
-| Charge from the header over the carry edge's cycle | 2.93 pC | 2.48 pC |
+| Lowest VTEST | 1.157 V (96.4% of 1.2 V) | 1.041 V (96.4% of 1.08 V) |
+| Charge from the header over the carry edge's cycle | 2.95 pC | 2.50 pC |
 | Charge from the header over the cycle before it | 1.07 pC | 0.90 pC |
 
 ## 11. Trim procedure
