@@ -5,10 +5,12 @@ V {}
 S {}
 E {}
 T {phase_generator.sch: non-overlapping plate phases and switch windows} -300 -760 0 0 0.5 0.5 {}
-T {Each phase starts from a NOR of its clock, the other phase's late copy and the enable, so a phase rises
+T {Each phase starts from a NOR of its clock, the other phase's late copy and armb, so a phase rises
 only one guard delay after the other has fallen. The plate phase is the OR of the early and late copies and
 the switch window their AND, so every window starts one guard after its plate has risen and ends one guard
-before it falls. EN low holds all four outputs low.} -300 -710 0 0 0.3 0.3 {}
+before it falls. EN low clears the arming latch and holds all four outputs low. The latch is set by the
+divider's first Q edge after EN, so no output moves before it: with the plain enable, phase 2 rose with EN
+and overlapped phase 1 when Q followed within the guard delay.} -300 -710 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -560 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -520 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 -460 0 0 {name=p3 lab=EN}
@@ -20,19 +22,19 @@ C {devices/opin.sym} -260 -240 0 0 {name=p8 lab=S1}
 C {devices/opin.sym} -260 -200 0 0 {name=p9 lab=S2}
 
 T {enable inverter} -60 -560 0 0 0.25 0.25 {}
-T {Phase 1 plate window entry NOR, all inputs low to rise} 140 -560 0 0 0.25 0.25 {}
+T {Phase 1 plate window entry NOR, all inputs low to rise, armb for the enable} 140 -560 0 0 0.25 0.25 {}
 T {three in series} 680 -400 0 0 0.2 0.2 {}
 T {guard delay, two pairs of long-channel inverters} 740 -560 0 0 0.25 0.25 {}
-T {L = 1.5 um gives about 2 ns a pair at every corner} 740 -530 0 0 0.2 0.2 {}
+T {L = 1.7 um gives at least 2 ns a pair at every corner} 740 -530 0 0 0.2 0.2 {}
 T {plate phase, OR of early and late} 1420 -560 0 0 0.25 0.25 {}
 T {drives the core's plate driver} 1960 0 0 0 0.2 0.2 {}
 T {switch window, AND of early and late} 2060 -560 0 0 0.25 0.25 {}
 T {drives the core's booster drivers} 2600 0 0 0 0.2 0.2 {}
 T {routes to the core} 2860 -60 0 0 0.2 0.2 {}
-T {Phase 2 plate window entry NOR, all inputs low to rise} 140 180 0 0 0.25 0.25 {}
+T {Phase 2 plate window entry NOR, all inputs low to rise, armb for the enable} 140 180 0 0 0.25 0.25 {}
 T {three in series} 680 340 0 0 0.2 0.2 {}
 T {guard delay, two pairs of long-channel inverters} 740 180 0 0 0.25 0.25 {}
-T {L = 1.5 um gives about 2 ns a pair at every corner} 740 210 0 0 0.2 0.2 {}
+T {L = 1.7 um gives at least 2 ns a pair at every corner} 740 210 0 0 0.2 0.2 {}
 T {plate phase, OR of early and late} 1420 180 0 0 0.25 0.25 {}
 T {drives the core's plate driver} 1960 740 0 0 0.2 0.2 {}
 T {switch window, AND of early and late} 2060 180 0 0 0.25 0.25 {}
@@ -74,9 +76,9 @@ N 380 -60 380 40 {lab=VSS}
 N 380 -120 390 -120 {lab=VSS}
 N 390 -120 390 -60 {lab=VSS}
 N 390 -60 380 -60 {lab=VSS}
-N 620 -240 480 -240 {lab=enb}
-N 480 -240 480 -120 {lab=enb}
-N 480 -120 500 -120 {lab=enb}
+N 620 -240 480 -240 {lab=armb}
+N 480 -240 480 -120 {lab=armb}
+N 480 -120 500 -120 {lab=armb}
 N 540 -150 540 -180 {lab=x1}
 N 540 -90 540 -60 {lab=VSS}
 N 540 -60 540 40 {lab=VSS}
@@ -318,9 +320,9 @@ N 380 680 380 780 {lab=VSS}
 N 380 620 390 620 {lab=VSS}
 N 390 620 390 680 {lab=VSS}
 N 390 680 380 680 {lab=VSS}
-N 620 500 480 500 {lab=enb}
-N 480 500 480 620 {lab=enb}
-N 480 620 500 620 {lab=enb}
+N 620 500 480 500 {lab=armb}
+N 480 500 480 620 {lab=armb}
+N 480 620 500 620 {lab=armb}
 N 540 590 540 560 {lab=x2}
 N 540 650 540 680 {lab=VSS}
 N 540 680 540 780 {lab=VSS}
@@ -548,14 +550,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 640 -240 0 0 {name=MP1c l=0.13u w=1.2u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -120 0 0 {name=MN1a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -120 0 0 {name=MN1b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -120 0 0 {name=MN1c l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -240 0 0 {name=MP1d l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -120 0 0 {name=MN1d l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -240 0 0 {name=MP1e l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -120 0 0 {name=MN1e l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -240 0 0 {name=MP1f l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -120 0 0 {name=MN1f l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -240 0 0 {name=MP1g l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -120 0 0 {name=MN1g l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -240 0 0 {name=MP1d l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -120 0 0 {name=MN1d l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -240 0 0 {name=MP1e l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -120 0 0 {name=MN1e l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -240 0 0 {name=MP1f l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -120 0 0 {name=MN1f l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -240 0 0 {name=MP1g l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -120 0 0 {name=MN1g l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -340 0 0 {name=MP1h l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -240 0 0 {name=MP1i l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -120 0 0 {name=MN1h l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -576,14 +578,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 640 500 0 0 {name=MP2c l=0.13u w=1.2u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 620 0 0 {name=MN2a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 620 0 0 {name=MN2b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 620 0 0 {name=MN2c l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MP2d l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 620 0 0 {name=MN2d l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 500 0 0 {name=MP2e l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 620 0 0 {name=MN2e l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 500 0 0 {name=MP2f l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 620 0 0 {name=MN2f l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 500 0 0 {name=MP2g l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 620 0 0 {name=MN2g l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MP2d l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 620 0 0 {name=MN2d l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 500 0 0 {name=MP2e l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 620 0 0 {name=MN2e l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 500 0 0 {name=MP2f l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 620 0 0 {name=MN2f l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 500 0 0 {name=MP2g l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 620 0 0 {name=MN2g l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 400 0 0 {name=MP2h l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 500 0 0 {name=MP2i l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 620 0 0 {name=MN2h l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -602,7 +604,7 @@ C {devices/lab_pin.sym} -80 -180 0 0 {name=l1 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 80 -180 0 1 {name=l2 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 160 -440 0 0 {name=l3 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 320 -340 0 0 {name=l4 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 480 -240 0 0 {name=l5 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 480 -240 0 0 {name=l5 sig_type=std_logic lab=armb}
 C {devices/lab_wire.sym} 660 -390 0 0 {name=l6 sig_type=std_logic lab=nor1_a}
 C {devices/lab_wire.sym} 660 -290 0 0 {name=l7 sig_type=std_logic lab=nor1_b}
 C {devices/lab_wire.sym} 720 -180 0 0 {name=l8 sig_type=std_logic lab=x1}
@@ -626,7 +628,7 @@ C {devices/lab_pin.sym} -120 -500 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -120 40 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 160 300 0 0 {name=l27 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l28 sig_type=std_logic lab=y1}
-C {devices/lab_pin.sym} 480 500 0 0 {name=l29 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 480 500 0 0 {name=l29 sig_type=std_logic lab=armb}
 C {devices/lab_wire.sym} 660 350 0 0 {name=l30 sig_type=std_logic lab=nor2_a}
 C {devices/lab_wire.sym} 660 450 0 0 {name=l31 sig_type=std_logic lab=nor2_b}
 C {devices/lab_wire.sym} 720 560 0 0 {name=l32 sig_type=std_logic lab=x2}
@@ -648,4 +650,129 @@ C {devices/lab_pin.sym} 2840 560 0 0 {name=l47 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 3000 560 0 0 {name=l48 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 100 240 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 780 0 0 {name=l50 sig_type=std_logic lab=VSS}
+T {arming latch, set by the divider's first Q edge, cleared by EN low} -1560 -560 0 0 0.25 0.25 {}
+T {Q reaches the latch through two inverters, so Q has shut the phase 2 NOR's pull-up before armb falls.} -1560 -530 0 0 0.2 0.2 {}
+T {Q buffer} -1560 -470 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -360 0 0 {name=MPA1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1480 -390 -1480 -410 {lab=VDD}
+C {devices/lab_pin.sym} -1480 -410 0 1 {name=l101 sig_type=std_logic lab=VDD}
+N -1480 -330 -1480 -310 {lab=q_buf_b}
+C {devices/lab_pin.sym} -1480 -310 0 1 {name=l102 sig_type=std_logic lab=q_buf_b}
+N -1520 -360 -1550 -360 {lab=Q}
+C {devices/lab_pin.sym} -1550 -360 0 0 {name=l103 sig_type=std_logic lab=Q}
+N -1480 -360 -1450 -360 {lab=VDD}
+C {devices/lab_pin.sym} -1450 -360 0 1 {name=l104 sig_type=std_logic lab=VDD}
+T {minimum, one gate load} -1430 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1500 -200 0 0 {name=MNA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1480 -230 -1480 -250 {lab=q_buf_b}
+C {devices/lab_pin.sym} -1480 -250 0 1 {name=l105 sig_type=std_logic lab=q_buf_b}
+N -1480 -170 -1480 -150 {lab=VSS}
+C {devices/lab_pin.sym} -1480 -150 0 1 {name=l106 sig_type=std_logic lab=VSS}
+N -1520 -200 -1550 -200 {lab=Q}
+C {devices/lab_pin.sym} -1550 -200 0 0 {name=l107 sig_type=std_logic lab=Q}
+N -1480 -200 -1450 -200 {lab=VSS}
+C {devices/lab_pin.sym} -1450 -200 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {minimum} -1430 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -360 0 0 {name=MPA2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1080 -390 -1080 -410 {lab=VDD}
+C {devices/lab_pin.sym} -1080 -410 0 1 {name=l109 sig_type=std_logic lab=VDD}
+N -1080 -330 -1080 -310 {lab=q_buf}
+C {devices/lab_pin.sym} -1080 -310 0 1 {name=l110 sig_type=std_logic lab=q_buf}
+N -1120 -360 -1150 -360 {lab=q_buf_b}
+C {devices/lab_pin.sym} -1150 -360 0 0 {name=l111 sig_type=std_logic lab=q_buf_b}
+N -1080 -360 -1050 -360 {lab=VDD}
+C {devices/lab_pin.sym} -1050 -360 0 1 {name=l112 sig_type=std_logic lab=VDD}
+T {minimum, one gate load} -1030 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -200 0 0 {name=MNA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1080 -230 -1080 -250 {lab=q_buf}
+C {devices/lab_pin.sym} -1080 -250 0 1 {name=l113 sig_type=std_logic lab=q_buf}
+N -1080 -170 -1080 -150 {lab=VSS}
+C {devices/lab_pin.sym} -1080 -150 0 1 {name=l114 sig_type=std_logic lab=VSS}
+N -1120 -200 -1150 -200 {lab=q_buf_b}
+C {devices/lab_pin.sym} -1150 -200 0 0 {name=l115 sig_type=std_logic lab=q_buf_b}
+N -1080 -200 -1050 -200 {lab=VSS}
+C {devices/lab_pin.sym} -1050 -200 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {minimum} -1030 -210 0 0 0.2 0.2 {}
+T {set NOR, armb = NOR(q_buf, arm)} -1560 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 60 0 0 {name=MPA3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1480 30 -1480 10 {lab=VDD}
+C {devices/lab_pin.sym} -1480 10 0 1 {name=l117 sig_type=std_logic lab=VDD}
+N -1480 90 -1480 110 {lab=set_mid}
+C {devices/lab_pin.sym} -1480 110 0 1 {name=l118 sig_type=std_logic lab=set_mid}
+N -1520 60 -1550 60 {lab=q_buf}
+C {devices/lab_pin.sym} -1550 60 0 0 {name=l119 sig_type=std_logic lab=q_buf}
+N -1480 60 -1450 60 {lab=VDD}
+C {devices/lab_pin.sym} -1450 60 0 1 {name=l120 sig_type=std_logic lab=VDD}
+T {two in series, as the phase NORs} -1430 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 220 0 0 {name=MPA4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1480 190 -1480 170 {lab=set_mid}
+C {devices/lab_pin.sym} -1480 170 0 1 {name=l121 sig_type=std_logic lab=set_mid}
+N -1480 250 -1480 270 {lab=armb}
+C {devices/lab_pin.sym} -1480 270 0 1 {name=l122 sig_type=std_logic lab=armb}
+N -1520 220 -1550 220 {lab=arm}
+C {devices/lab_pin.sym} -1550 220 0 0 {name=l123 sig_type=std_logic lab=arm}
+N -1480 220 -1450 220 {lab=VDD}
+C {devices/lab_pin.sym} -1450 220 0 1 {name=l124 sig_type=std_logic lab=VDD}
+T {two in series} -1430 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 60 0 0 {name=MNA3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1080 30 -1080 10 {lab=armb}
+C {devices/lab_pin.sym} -1080 10 0 1 {name=l125 sig_type=std_logic lab=armb}
+N -1080 90 -1080 110 {lab=VSS}
+C {devices/lab_pin.sym} -1080 110 0 1 {name=l126 sig_type=std_logic lab=VSS}
+N -1120 60 -1150 60 {lab=q_buf}
+C {devices/lab_pin.sym} -1150 60 0 0 {name=l127 sig_type=std_logic lab=q_buf}
+N -1080 60 -1050 60 {lab=VSS}
+C {devices/lab_pin.sym} -1050 60 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {minimum} -1030 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 220 0 0 {name=MNA4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1080 190 -1080 170 {lab=armb}
+C {devices/lab_pin.sym} -1080 170 0 1 {name=l129 sig_type=std_logic lab=armb}
+N -1080 250 -1080 270 {lab=VSS}
+C {devices/lab_pin.sym} -1080 270 0 1 {name=l130 sig_type=std_logic lab=VSS}
+N -1120 220 -1150 220 {lab=arm}
+C {devices/lab_pin.sym} -1150 220 0 0 {name=l131 sig_type=std_logic lab=arm}
+N -1080 220 -1050 220 {lab=VSS}
+C {devices/lab_pin.sym} -1050 220 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {minimum} -1030 210 0 0 0.2 0.2 {}
+T {clear NOR, arm = NOR(enb, armb)} -1560 370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 480 0 0 {name=MPA5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1480 450 -1480 430 {lab=VDD}
+C {devices/lab_pin.sym} -1480 430 0 1 {name=l133 sig_type=std_logic lab=VDD}
+N -1480 510 -1480 530 {lab=clear_mid}
+C {devices/lab_pin.sym} -1480 530 0 1 {name=l134 sig_type=std_logic lab=clear_mid}
+N -1520 480 -1550 480 {lab=enb}
+C {devices/lab_pin.sym} -1550 480 0 0 {name=l135 sig_type=std_logic lab=enb}
+N -1480 480 -1450 480 {lab=VDD}
+C {devices/lab_pin.sym} -1450 480 0 1 {name=l136 sig_type=std_logic lab=VDD}
+T {two in series} -1430 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 640 0 0 {name=MPA6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1480 610 -1480 590 {lab=clear_mid}
+C {devices/lab_pin.sym} -1480 590 0 1 {name=l137 sig_type=std_logic lab=clear_mid}
+N -1480 670 -1480 690 {lab=arm}
+C {devices/lab_pin.sym} -1480 690 0 1 {name=l138 sig_type=std_logic lab=arm}
+N -1520 640 -1550 640 {lab=armb}
+C {devices/lab_pin.sym} -1550 640 0 0 {name=l139 sig_type=std_logic lab=armb}
+N -1480 640 -1450 640 {lab=VDD}
+C {devices/lab_pin.sym} -1450 640 0 1 {name=l140 sig_type=std_logic lab=VDD}
+T {two in series} -1430 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 480 0 0 {name=MNA5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1080 450 -1080 430 {lab=arm}
+C {devices/lab_pin.sym} -1080 430 0 1 {name=l141 sig_type=std_logic lab=arm}
+N -1080 510 -1080 530 {lab=VSS}
+C {devices/lab_pin.sym} -1080 530 0 1 {name=l142 sig_type=std_logic lab=VSS}
+N -1120 480 -1150 480 {lab=enb}
+C {devices/lab_pin.sym} -1150 480 0 0 {name=l143 sig_type=std_logic lab=enb}
+N -1080 480 -1050 480 {lab=VSS}
+C {devices/lab_pin.sym} -1050 480 0 1 {name=l144 sig_type=std_logic lab=VSS}
+T {minimum} -1030 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 640 0 0 {name=MNA6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1080 610 -1080 590 {lab=arm}
+C {devices/lab_pin.sym} -1080 590 0 1 {name=l145 sig_type=std_logic lab=arm}
+N -1080 670 -1080 690 {lab=VSS}
+C {devices/lab_pin.sym} -1080 690 0 1 {name=l146 sig_type=std_logic lab=VSS}
+N -1120 640 -1150 640 {lab=armb}
+C {devices/lab_pin.sym} -1150 640 0 0 {name=l147 sig_type=std_logic lab=armb}
+N -1080 640 -1050 640 {lab=VSS}
+C {devices/lab_pin.sym} -1050 640 0 1 {name=l148 sig_type=std_logic lab=VSS}
+T {minimum} -1030 630 0 0 0.2 0.2 {}
 C {devices/title.sym} -300 930 0 0 {name=l1 author="fringepump"}
