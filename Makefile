@@ -31,7 +31,7 @@ build/%.spice: xschem/%.sch xschem/%.sym
 
 # drawn cells
 # Each cell has its own layout script and sign-off configuration.
-DRAWN := pump_core ready_detector oscillator
+DRAWN := pump_core ready_detector oscillator phase_generator
 
 .PHONY: $(DRAWN:%=layout-%)
 layout: $(DRAWN:%=build/gds/%.gds)

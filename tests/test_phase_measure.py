@@ -125,6 +125,27 @@ class Worst(unittest.TestCase):
         inset = phase_measure.figures(waves(s2=[84, 125, 184, 226.5]))
         self.assertAlmostEqual(inset["gap_ns"], 1.5, delta=0.01)
 
+    def test_plate_gap_in_either_direction(self):
+        # P1 falls at 78, P2 rises at 79.5; the other gaps are 4 and 5 ns
+        rising_p2 = phase_measure.figures(waves(p2=[79.5, 128, 182, 228]))
+        self.assertAlmostEqual(rising_p2["plate_gap_ns"], 1.5, delta=0.01)
+        # P2 falls at 128, P1 rises at 129
+        rising_p1 = phase_measure.figures(waves(p1=[32, 78, 129, 178, 233, 278]))
+        self.assertAlmostEqual(rising_p1["plate_gap_ns"], 1.0, delta=0.01)
+
+    def test_inset_of_either_window_at_either_end(self):
+        # S1 ends 1.4 ns before P1 falls, S2 starts 1.1 ns after P2 rises
+        start = phase_measure.figures(waves(s1=[35, 76.6, 136, 176, 236, 276],
+                                            s2=[83.1, 125, 184, 225]))
+        self.assertAlmostEqual(start["window_inset_ns"], 1.1, delta=0.01)
+        # S1 ends 0.9 ns before P1 falls, S2 starts 1.4 ns after P2 rises
+        end = phase_measure.figures(waves(s1=[35, 77.1, 136, 176, 236, 276],
+                                          s2=[83.4, 125, 184, 225]))
+        self.assertAlmostEqual(end["window_inset_ns"], 0.9, delta=0.01)
+        # S1 starts 1.2 ns after P1 rises
+        first = phase_measure.figures(waves(s1=[33.2, 76, 136, 176, 236, 276]))
+        self.assertAlmostEqual(first["window_inset_ns"], 1.2, delta=0.01)
+
     def test_early_crossings_of_any_phase(self):
         for name in ("p1", "p2", "s1", "s2"):
             figures = phase_measure.figures(waves(**{name: [25, 26] + CLEAN[name]}))

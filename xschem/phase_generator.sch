@@ -25,21 +25,19 @@ T {enable inverter} -60 -560 0 0 0.25 0.25 {}
 T {Phase 1 plate window entry NOR, all inputs low to rise, armb for the enable} 140 -560 0 0 0.25 0.25 {}
 T {three in series} 680 -400 0 0 0.2 0.2 {}
 T {guard delay, two pairs of long-channel inverters} 740 -560 0 0 0.25 0.25 {}
-T {L = 1.7 um gives at least 2 ns a pair at every corner} 740 -530 0 0 0.2 0.2 {}
+T {L = 1.1 um gives gaps of 2.4 to 3.3 ns with the drawn wiring} 740 -530 0 0 0.2 0.2 {}
 T {plate phase, OR of early and late} 1420 -560 0 0 0.25 0.25 {}
 T {drives the core's plate driver} 1960 0 0 0 0.2 0.2 {}
 T {switch window, AND of early and late} 2060 -560 0 0 0.25 0.25 {}
 T {drives the core's booster drivers} 2600 0 0 0 0.2 0.2 {}
-T {routes to the core} 2860 -60 0 0 0.2 0.2 {}
 T {Phase 2 plate window entry NOR, all inputs low to rise, armb for the enable} 140 180 0 0 0.25 0.25 {}
 T {three in series} 680 340 0 0 0.2 0.2 {}
 T {guard delay, two pairs of long-channel inverters} 740 180 0 0 0.25 0.25 {}
-T {L = 1.7 um gives at least 2 ns a pair at every corner} 740 210 0 0 0.2 0.2 {}
+T {L = 1.1 um gives gaps of 2.4 to 3.3 ns with the drawn wiring} 740 210 0 0 0.2 0.2 {}
 T {plate phase, OR of early and late} 1420 180 0 0 0.25 0.25 {}
 T {drives the core's plate driver} 1960 740 0 0 0.2 0.2 {}
 T {switch window, AND of early and late} 2060 180 0 0 0.25 0.25 {}
 T {drives the core's booster drivers} 2600 740 0 0 0.2 0.2 {}
-T {routes to the core} 2860 680 0 0 0.2 0.2 {}
 N 20 -270 20 -300 {lab=VDD}
 N 20 -300 20 -500 {lab=VDD}
 N 20 -240 30 -240 {lab=VDD}
@@ -267,10 +265,6 @@ N 2520 -120 2540 -120 {lab=window1_b}
 N 2580 -210 2580 -180 {lab=S1}
 N 2580 -180 2580 -150 {lab=S1}
 N 2580 -180 2640 -180 {lab=S1}
-N 2840 -150 2840 -180 {lab=P1}
-N 2840 -90 2840 40 {lab=VSS}
-N 3000 -150 3000 -180 {lab=S1}
-N 3000 -90 3000 40 {lab=VSS}
 N -120 -500 20 -500 {lab=VDD}
 N 20 -500 30 -500 {lab=VDD}
 N 30 -500 660 -500 {lab=VDD}
@@ -300,8 +294,6 @@ N 1660 40 1940 40 {lab=VSS}
 N 1940 40 2420 40 {lab=VSS}
 N 2420 40 2430 40 {lab=VSS}
 N 2430 40 2580 40 {lab=VSS}
-N 2580 40 2840 40 {lab=VSS}
-N 2840 40 3000 40 {lab=VSS}
 N 620 300 160 300 {lab=Q}
 N 160 300 160 620 {lab=Q}
 N 160 620 180 620 {lab=Q}
@@ -511,10 +503,6 @@ N 2520 620 2540 620 {lab=window2_b}
 N 2580 530 2580 560 {lab=S2}
 N 2580 560 2580 590 {lab=S2}
 N 2580 560 2640 560 {lab=S2}
-N 2840 590 2840 560 {lab=P2}
-N 2840 650 2840 780 {lab=VSS}
-N 3000 590 3000 560 {lab=S2}
-N 3000 650 3000 780 {lab=VSS}
 N 100 240 660 240 {lab=VDD}
 N 660 240 670 240 {lab=VDD}
 N 670 240 820 240 {lab=VDD}
@@ -540,8 +528,6 @@ N 1660 780 1940 780 {lab=VSS}
 N 1940 780 2420 780 {lab=VSS}
 N 2420 780 2430 780 {lab=VSS}
 N 2430 780 2580 780 {lab=VSS}
-N 2580 780 2840 780 {lab=VSS}
-N 2840 780 3000 780 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -440 0 0 {name=MP1a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -550,14 +536,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 640 -240 0 0 {name=MP1c l=0.13u w=1.2u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -120 0 0 {name=MN1a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -120 0 0 {name=MN1b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -120 0 0 {name=MN1c l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -240 0 0 {name=MP1d l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -120 0 0 {name=MN1d l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -240 0 0 {name=MP1e l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -120 0 0 {name=MN1e l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -240 0 0 {name=MP1f l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -120 0 0 {name=MN1f l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -240 0 0 {name=MP1g l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -120 0 0 {name=MN1g l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -240 0 0 {name=MP1d l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -120 0 0 {name=MN1d l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -240 0 0 {name=MP1e l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -120 0 0 {name=MN1e l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -240 0 0 {name=MP1f l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -120 0 0 {name=MN1f l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -240 0 0 {name=MP1g l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -120 0 0 {name=MN1g l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -340 0 0 {name=MP1h l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -240 0 0 {name=MP1i l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -120 0 0 {name=MN1h l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -570,22 +556,20 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -120 0 0 {name=MN1k l=0.13u w=0.6u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -20 0 0 {name=MN1l l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -240 0 0 {name=MP1m l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -120 0 0 {name=MN1m l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2840 -120 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3000 -120 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 300 0 0 {name=MP2a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 400 0 0 {name=MP2b l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 500 0 0 {name=MP2c l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 620 0 0 {name=MN2a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 620 0 0 {name=MN2b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 620 0 0 {name=MN2c l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MP2d l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 620 0 0 {name=MN2d l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 500 0 0 {name=MP2e l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 620 0 0 {name=MN2e l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 500 0 0 {name=MP2f l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 620 0 0 {name=MN2f l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 500 0 0 {name=MP2g l=1.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 620 0 0 {name=MN2g l=1.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MP2d l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 620 0 0 {name=MN2d l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 500 0 0 {name=MP2e l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 620 0 0 {name=MN2e l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 500 0 0 {name=MP2f l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 620 0 0 {name=MN2f l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 500 0 0 {name=MP2g l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 620 0 0 {name=MN2g l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 400 0 0 {name=MP2h l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 500 0 0 {name=MP2i l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 620 0 0 {name=MN2h l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -598,8 +582,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2400 620 0 0 {name=MN2k l=0.13u w=0.6u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 720 0 0 {name=MN2l l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 500 0 0 {name=MP2m l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 620 0 0 {name=MN2m l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2840 620 0 0 {name=C21 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3000 620 0 0 {name=C22 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} -80 -180 0 0 {name=l1 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 80 -180 0 1 {name=l2 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 160 -440 0 0 {name=l3 sig_type=std_logic lab=QB}
@@ -622,8 +604,6 @@ C {devices/lab_pin.sym} 2240 -120 0 0 {name=l19 sig_type=std_logic lab=x1}
 C {devices/lab_wire.sym} 2420 -70 0 0 {name=l20 sig_type=std_logic lab=and1_mid}
 C {devices/lab_wire.sym} 2510 -180 0 0 {name=l21 sig_type=std_logic lab=window1_b}
 C {devices/lab_pin.sym} 2640 -180 0 1 {name=l22 sig_type=std_logic lab=S1}
-C {devices/lab_pin.sym} 2840 -180 0 0 {name=l23 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 3000 -180 0 0 {name=l24 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} -120 -500 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -120 40 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 160 300 0 0 {name=l27 sig_type=std_logic lab=Q}
@@ -646,8 +626,6 @@ C {devices/lab_pin.sym} 2240 620 0 0 {name=l43 sig_type=std_logic lab=x2}
 C {devices/lab_wire.sym} 2420 670 0 0 {name=l44 sig_type=std_logic lab=and2_mid}
 C {devices/lab_wire.sym} 2510 560 0 0 {name=l45 sig_type=std_logic lab=window2_b}
 C {devices/lab_pin.sym} 2640 560 0 1 {name=l46 sig_type=std_logic lab=S2}
-C {devices/lab_pin.sym} 2840 560 0 0 {name=l47 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 3000 560 0 0 {name=l48 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 100 240 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 780 0 0 {name=l50 sig_type=std_logic lab=VSS}
 T {arming latch, set by the divider's first Q edge, cleared by EN low} -1560 -560 0 0 0.25 0.25 {}

@@ -1,8 +1,8 @@
-# phase_generator: non-overlap gaps under 2 ns
+# phase_generator: non-overlap gaps set by the drawn wiring
 
 ## 1. Observation
 
-The core's gap_charge row is met with plate gaps and window insets of 2 ns, which is what the core bench's phase sources give. In the phase bench runs on the generator at commit 914dff8, the steady gaps after the first period were shorter than that at two corners. They are listed in the following table.
+The core's gap_charge row is met with plate gaps and window insets of 2 ns, which is what the core bench's phase sources give. In the phase bench runs on the generator at commit 914dff8 (guard inverters at L = 1.5 um, 5 fF of estimated wire on each output), the steady gaps after the first period were shorter than that at two corners. They are listed in the following table.
 
 | Corner | Plate gap (ns) | Window inset (ns) |
 |---|---|---|
@@ -10,6 +10,20 @@ The core's gap_charge row is met with plate gaps and window insets of 2 ns, whic
 | slow_cold | 2.072 | 2.283 |
 | fast_hot | 1.872 | 1.975 |
 
-## 2. Fix
+The guard inverters were first lengthened to L = 1.7 um, which gave gaps of 2.315 to 2.517 ns on the schematic. The drawn generator with those devices then gave 4.402, 4.786 and 5.671 ns at fast_hot, typical and slow_cold (signoff/phase_generator.toml, bench phase).
 
-The guard inverters were lengthened from L = 1.5 um to L = 1.7 um, with their widths unchanged. With the arming latch added, the phase bench then gave a smallest plate gap of 2.383, 2.517 and 2.315 ns and a smallest window inset of 2.553, 2.807 and 2.452 ns at typical, slow_cold and fast_hot.
+## 2. Cause
+
+The guard inverters are 0.3 and 0.15 um wide, so their own gate load is only about 4 fF. Each delay net picks up about 6 fF of drawn wiring, mostly in the Metal3 stubs that cross the channel, and x1_late and x2_late about 15 fF, which doubles the delay of every pair.
+
+## 3. Fix
+
+The guard inverters are L = 1.1 um, sized on the drawn wiring. The phase bench on the merged extraction gives the gaps below (gap_ns is the smaller of the two).
+
+| Corner | Plate gap (ns) | Window inset (ns) |
+|---|---|---|
+| typical | 3.144 | 2.700 |
+| slow_cold | 3.822 | 3.313 |
+| fast_hot | 2.774 | 2.407 |
+
+The schematic no longer carries wire loads, so on its own it gives only 1.129 to 1.322 ns. Every configuration that simulates the generator must therefore take its layout and merged extraction.
