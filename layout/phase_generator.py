@@ -207,7 +207,7 @@ class Mos:
 # ------------------------------------------------------------------------------
 # Each column holds one PMOS above one NMOS. Sizes are those of
 # xschem/phase_generator.sch.
-GUARD = 1.1
+GUARD = 1.3
 
 
 def phase(n, clock, other):

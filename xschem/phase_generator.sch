@@ -25,7 +25,7 @@ T {enable inverter} -60 -560 0 0 0.25 0.25 {}
 T {Phase 1 plate window entry NOR, all inputs low to rise, armb for the enable} 140 -560 0 0 0.25 0.25 {}
 T {three in series} 680 -400 0 0 0.2 0.2 {}
 T {guard delay, two pairs of long-channel inverters} 740 -560 0 0 0.25 0.25 {}
-T {L = 1.1 um gives gaps of 2.4 to 3.3 ns with the drawn wiring} 740 -530 0 0 0.2 0.2 {}
+T {L = 1.3 um gives gaps of 2.2 to 5.3 ns with the drawn wiring} 740 -530 0 0 0.2 0.2 {}
 T {plate phase, OR of early and late} 1420 -560 0 0 0.25 0.25 {}
 T {drives the core's plate driver} 1960 0 0 0 0.2 0.2 {}
 T {switch window, AND of early and late} 2060 -560 0 0 0.25 0.25 {}
@@ -33,7 +33,7 @@ T {drives the core's booster drivers} 2600 0 0 0 0.2 0.2 {}
 T {Phase 2 plate window entry NOR, all inputs low to rise, armb for the enable} 140 180 0 0 0.25 0.25 {}
 T {three in series} 680 340 0 0 0.2 0.2 {}
 T {guard delay, two pairs of long-channel inverters} 740 180 0 0 0.25 0.25 {}
-T {L = 1.1 um gives gaps of 2.4 to 3.3 ns with the drawn wiring} 740 210 0 0 0.2 0.2 {}
+T {L = 1.3 um gives gaps of 2.2 to 5.3 ns with the drawn wiring} 740 210 0 0 0.2 0.2 {}
 T {plate phase, OR of early and late} 1420 180 0 0 0.25 0.25 {}
 T {drives the core's plate driver} 1960 740 0 0 0.2 0.2 {}
 T {switch window, AND of early and late} 2060 180 0 0 0.25 0.25 {}
@@ -536,14 +536,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 640 -240 0 0 {name=MP1c l=0.13u w=1.2u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -120 0 0 {name=MN1a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -120 0 0 {name=MN1b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -120 0 0 {name=MN1c l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -240 0 0 {name=MP1d l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -120 0 0 {name=MN1d l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -240 0 0 {name=MP1e l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -120 0 0 {name=MN1e l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -240 0 0 {name=MP1f l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -120 0 0 {name=MN1f l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -240 0 0 {name=MP1g l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -120 0 0 {name=MN1g l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -240 0 0 {name=MP1d l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -120 0 0 {name=MN1d l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -240 0 0 {name=MP1e l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -120 0 0 {name=MN1e l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -240 0 0 {name=MP1f l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -120 0 0 {name=MN1f l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -240 0 0 {name=MP1g l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -120 0 0 {name=MN1g l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -340 0 0 {name=MP1h l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -240 0 0 {name=MP1i l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -120 0 0 {name=MN1h l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -562,14 +562,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 640 500 0 0 {name=MP2c l=0.13u w=1.2u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 620 0 0 {name=MN2a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 620 0 0 {name=MN2b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 620 0 0 {name=MN2c l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MP2d l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 620 0 0 {name=MN2d l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 500 0 0 {name=MP2e l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 620 0 0 {name=MN2e l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 500 0 0 {name=MP2f l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 620 0 0 {name=MN2f l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 500 0 0 {name=MP2g l=1.1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 620 0 0 {name=MN2g l=1.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MP2d l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 620 0 0 {name=MN2d l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 500 0 0 {name=MP2e l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 620 0 0 {name=MN2e l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 500 0 0 {name=MP2f l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 620 0 0 {name=MN2f l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 500 0 0 {name=MP2g l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 620 0 0 {name=MN2g l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 400 0 0 {name=MP2h l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 500 0 0 {name=MP2i l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 620 0 0 {name=MN2h l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -20,7 +20,7 @@ Each column of 3.9 um holds one PMOS above one NMOS, at a pitch of 4.5 um, in th
 | 20 | MP1m | MN1m | S1 driver |
 | 21 to 33 | MP2a to MP2m | MN2a to MN2m | phase 2, in the same order |
 
-The guard devices (columns 11 to 14 and 24 to 27) are 1.1 um long. Their length was set on the drawn wiring, which adds about 6 fF to each delay net and doubled the delay of the schematic's first sizes (phase_generator: non-overlap gaps set by the drawn wiring). Every other device is 0.13 um long.
+The guard devices (columns 11 to 14 and 24 to 27) are 1.3 um long. Their length was set on the drawn wiring, which adds about 6 fF to each delay net and doubled the delay of the schematic's first sizes (phase_generator: non-overlap gaps set by the drawn wiring). Every other device is 0.13 um long.
 
 Every device has a gate bar on the side away from the channel and a drain bar and a source bar on the side toward it, each running only from the device's contact to its own stub. A source on VDD or VSS reaches the tie strip of its row through a Metal3 strap over the device. Every other terminal reaches its channel row through a vertical Metal3 stub. The PMOS stubs take the first, third and fifth of six slots of 0.6 um in the column, and the NMOS stubs take the other three, so the stubs of the two rows never meet in the channel.
 
@@ -51,14 +51,14 @@ VDD and VSS are labelled on their Metal2 rails at the left end. Every signal por
 
 ## 4. Verification
 
-The phase generator is signed off by `signoff run signoff/phase_generator.toml -j 1`, which gave SIGNOFF PASS at this revision. The kit's KLayout deck finds no violation, and Magic's extraction matches the schematic in 66 devices and 9 ports, with 222 fF of wiring capacitance. The simulated netlist is build/merged/phase_generator.spice (`make merged-phase_generator`). Every device has one finger, so the merge leaves the devices as Magic lists them.
+The phase generator is signed off by `signoff run signoff/phase_generator.toml -j 2`, which gave SIGNOFF PASS at this revision. The kit's KLayout deck finds no violation, and Magic's extraction matches the schematic in 66 devices and 9 ports, with 223 fF of wiring capacitance. The simulated netlist is build/merged/phase_generator.spice (`make merged-phase_generator`). Every device has one finger, so the merge leaves the devices as Magic lists them.
 
-The row phase_gap runs benches/phase_gap.sp on the merged netlist at each corner. Q and QB come at 10 MHz from bench sources through 1 kohm and two inverters each, with Q's first edge 5 ns after EN, and each output drives a 3.65 x 3.65 um cap_cmim in place of its core driver. The figure is the smallest plate gap or window inset from EN's rise through ten periods of Q, and its limit of 2 ns is the gap of the bench phases with which the core's gap_charge row is met. The following table gives the figures of that run.
+The row phase_gap runs benches/phase_gap.sp on the merged netlist at each corner, at 1.08 and 1.32 V and at -40 and 85 C. Q and QB come at 10 MHz from bench sources through 1 kohm and two inverters each, with Q's first edge 5 ns after EN, and each output drives a 3.65 x 3.65 um cap_cmim in place of its core driver. The figure is the smallest plate gap or window inset from EN's rise through ten periods of Q. Its limit of 2 ns is the gap of the bench phases with which the core's gap_charge row is met. The following table gives the smallest figure (gap_ns) of that run at each corner, with the supply and temperature where it was found, and the largest.
 
-| Corner | Plate gap | Window inset | overlap_ns, early_crossings, window_ns |
-|---|---|---|---|
-| typical | 3.144 ns | 2.700 ns | 0, 0, 0 |
-| slow_cold | 3.823 ns | 3.314 ns | 0, 0, 0 |
-| fast_hot | 2.774 ns | 2.408 ns | 0, 0, 0 |
+| Corner | Smallest gap | At | Largest gap | At |
+|---|---|---|---|---|
+| typical | 2.453 ns | 1.32 V, -40 C | 4.410 ns | 1.08 V, 85 C |
+| slow_cold | 2.838 ns | 1.32 V, -40 C | 5.325 ns | 1.08 V, 85 C |
+| fast_hot | 2.163 ns | 1.32 V, -40 C | 3.744 ns | 1.08 V, 85 C |
 
-The same bench figures come within 2 ps of these when the divider's schematic drives the merged generator (benches/phase.sp). The schematic alone, which no longer carries wire loads, gives gaps of only 1.129 to 1.322 ns, so every configuration that simulates the generator must take its layout and merged extraction. Each run of the phase_gap testbench took 11 to 12 s of analysis time by ngspice's own count.
+In every run the window inset is smaller than the plate gap, and overlap_ns, early_crossings and window_ns are 0. At the corners' own supply and temperature the gap is 3.340 ns at typical, 4.042 ns at slow_cold and 3.017 ns at fast_hot. The phase bench (benches/phase.sp), run with the divider's schematic driving the merged generator, gives the same gaps within 2 ps and 0 for its three figures at the three corners and at ff, 1.32 V and -40 C. The schematic alone, which no longer carries wire loads, gives gaps of only 1.478 to 1.675 ns, so every configuration that simulates the generator must take its layout and merged extraction. Each run of the phase_gap testbench took 12 to 15 s of analysis time by ngspice's own count.

@@ -26,4 +26,4 @@ Each phase starts from a three-input NOR of its clock, the other phase's late co
 
 The enable input of both NORs is now armb, the output of an arming latch made of two NOR gates. EN low clears the latch, which holds armb high, and the divider's first Q edge after EN sets it. Q reaches the latch through two minimum inverters, so Q has already shut the pull-up of the phase 2 NOR when armb falls, and phase 1 is the first to move.
 
-The same three commands on the mended schematic gave overlap_ns, early_crossings and window_ns of 0 at every corner, and so did the phase bench of signoff/phase_generator.toml on the merged extraction.
+The same three commands on the mended schematic gave overlap_ns, early_crossings and window_ns of 0 at every corner. So did the phase bench with the merged extraction of the drawn generator in place of the schematic, at the three corners and at ff, 1.32 V and -40 C.
