@@ -420,3 +420,79 @@ undrawn, is planned for the next revision.
        gives EN's input levels.
      - ready_en_level bench, rows ready_en_level_hold and
        ready_en_level_trip at every corner; `make en-threshold`
+
+6. Review of the repaired macro
+===============================
+
+The macro after the repairs of section 5 was read as a whole, and held-out
+whole-circuit runs were made again on the merged extracted core. Five faults
+were shown. Each is mended or stated as below, with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The four 74 x 74 um cap_cmim units that decouple VTEST take the
+       macro's MIM to about 107% of the 174,800 um2 per chip that rule
+       MIM.gR recommends, so a chip that places the macro keeps no MIM of
+       its own.
+     - medium to high
+     - VTEST is decoupled by four thin-oxide NMOS capacitors behind the
+       header, about 25 pF in all, which leak only in test mode. VTEST
+       stays at 96.4% of VDD at the counter's largest carry at typical and
+       slow_cold, and the macro's MIM is 164,862 um2, 94.3% of MIM.gR
+       (doc/notes/sequencer-vtest-droop.md, datasheet section 8).
+     - `make vtest`; signoff/trim_select.toml, row header_drop
+   * - N2
+     - As EN rises at typical, P2 pulses while P1 rises, so both plate
+       phases are high together. The first run of the phase bench on the
+       unmended generator gave 1.49 to 1.85 ns of overlap and one or two
+       crossings before the divider's first edge at the three corners
+       (doc/notes/phase-generator-enable-overlap.md).
+     - medium
+     - Both entry NORs take armb from an arming latch that EN low clears and
+       the divider's first Q edge after EN sets, so no phase moves before
+       that edge. The guard inverters are 1.3 um long so that the drawn
+       gaps stay above 2 ns (doc/notes/phase-generator-guard-delay.md).
+     - phase bench, rows phase_enable_overlap, phase_early_crossings and
+       phase_window_outside at every corner; signoff/phase_generator.toml,
+       row phase_gap
+   * - N3
+     - A deck of the macro from an operating point at zero supply at
+       slow_cold, ramped to 1.08 V in 1 us, failed its operating point. On
+       the circuit of commit 914dff8 it stayed in dynamic gmin stepping until
+       signoff stopped it after 20 minutes.
+     - medium
+     - VOUT and the detector's divider above its cut-off switch have no DC
+       path at zero supply, by design, since VOUT keeps its charge in
+       power-down, and each gmin step solves the routed sequencer again at
+       about two CPU minutes. The circuit keeps its floating output, and the
+       datasheet's simulation notes give rshunt=1e12 with reltol=1e-4 and
+       method=gear, each with its reason
+       (doc/notes/zero-start-operating-point.md).
+     - signoff/power_up.toml, rows zero_start_op and zero_start_ready at
+       slow_cold, with exactly the notes' options
+   * - N4
+     - READY's response to a supply step and the slew up to which it keeps
+       its meaning were not stated. In a whole-circuit run at full load a
+       supply step of 0.24 V in 100 ns left READY high while VOUT was below
+       1.75 VDD.
+     - low
+     - No circuit change. The datasheet gives the response time of the
+       ready_step row and the slew up to which READY stays meaningful, from
+       whole-circuit runs at slow_cold at three rise times.
+     - row ready_step_response; `make ready-slew`
+   * - N5
+     - The CPU targets were judged on what one busy CI run printed as wall
+       time.
+     - low
+     - tests/bench_times.py prints each run's CPU time from ngspice's own
+       count ("Total analysis time") beside its wall time, and the README's
+       table and signoff/pending judge the targets on it.
+     - CI's bench time table
