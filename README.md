@@ -136,7 +136,7 @@ The make targets are listed below.
 | Command | What it does |
 |---|---|
 | `make netlists` | netlists every schematic into build/ |
-| `make layout` | draws pump_core, ready_detector and oscillator into build/gds/ (`make layout-CELL` draws one) |
+| `make layout` | draws every leaf block (pump_core, ready_detector, oscillator, divider, phase_generator and trim_select) into build/gds/ (`make layout-CELL` draws one) |
 | `make extract` | runs LVS on each drawn cell and writes Magic's extracted netlist to build/extracted/ (`make extract-CELL` for one) |
 | `make merged` | extracts each drawn cell again from its current layout and merges its parallel fingers into build/merged/CELL.spice, the netlist that every bench simulates (`make merged-CELL` for one) |
 | `make plot` | draws doc/CELL_layout.png of each drawn cell from its GDS |
@@ -147,6 +147,7 @@ The make targets are listed below.
 | `make ibias-range` | runs the current split bench at 100 uA and the trim bench at both ends of the IBIAS range at typical and slow_cold, the trim bench also at fast_hot, and the IBIAS pin at every corner, into records/ibias_range.txt |
 | `make sequencer` | runs the sequencer's testbench and reset test in Icarus |
 | `make trim-procedure` | runs the datasheet's trim procedure on the model of the macro in Icarus |
+| `make ready-slew` | runs the whole circuit at slow_cold and full load through rising supply slews of 100 ns to 1 us, into records/ready_slew.txt |
 | `make en-threshold` | sweeps the switching point of the ready detector's EN buffer at each corner, 1.08 and 1.32 V |
 | `make pump` | runs the whole circuit at the typical corner, printing its figures |
 | `make records` | runs the model bench at the three corners into build/records |
@@ -162,7 +163,7 @@ The make targets are listed below.
 
 ## 4. Benches
 
-The benches are plain ngspice decks in benches/, except the trim search, the model, the trim procedure, the sequencer, the flow and the well check, which are command benches. Each whole-circuit bench starts from every node at 0 V (`uic`), trims the oscillator at 27 C and 1.2 V with the sequencer's search in one short transient with the supply up (benches/trim_search.ctl), and then runs at the corner from a cold start: VDD ramps from 0 over 1 us, EN rises at 1.2 us, and the figures read the last microsecond, 3 to 4 us after EN. The op_start bench instead starts the whole circuit from its operating point with EN low. The model bench runs the core, the clock chain and the detector as blocks and then the whole circuit once through a supply step. The sequencer and trim-procedure benches run in Icarus, the flow bench runs flow/run.sh in its own folder and fails when its routed netlist differs from the one that `make flow` built for the power-down bench, and the well check reads Magic's extraction of the current layout.
+The benches are plain ngspice decks in benches/, except the trim search, the model, the trim procedure, the sequencer, the flow and the well check, which are command benches. Each whole-circuit bench starts from every node at 0 V (`uic`), trims the oscillator at 27 C and 1.2 V with the sequencer's search in one short transient with the supply up (benches/trim_search.ctl), and then runs at the corner from a cold start: VDD ramps from 0 over 1 us, EN rises at 1.2 us, and the figures read the last microsecond, 3 to 4 us after EN. The op_start bench instead starts the whole circuit from its operating point with EN low, and the zero_start bench of signoff/power_up.toml starts the macro with its routed sequencer from an operating point at zero supply, with the options of the datasheet's simulation notes. The model bench runs the core, the clock chain and the detector as blocks and then the whole circuit once through a supply step. The sequencer and trim-procedure benches run in Icarus, the flow bench runs flow/run.sh in its own folder and fails when its routed netlist differs from the one that `make flow` built for the power-down bench, and the well check reads Magic's extraction of the current layout.
 
 The following table gives the CPU time of one run of each bench in the CI run of section 2 (the last column of `python3 tests/bench_times.py build/signoff`, which CI prints), against the CI run at 37c3aa3 before the detector and the oscillator were drawn. It is ngspice's own count, the "Total analysis time" that `rusage time` prints in each run's log, summed over the ngspice runs of a command bench. Benches without ngspice give their wall time. Five configurations shared eight cores, the macro on six of them and every other on one, so the counts include the slowing of a fully loaded machine.
 
