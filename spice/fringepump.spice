@@ -12,7 +12,9 @@
 .subckt fringepump VDD VSS EN IBIAS FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 TEST TRIM_START
 + REF_CLK VOUT READY TRIM_CODE0 TRIM_CODE1 TRIM_CODE2 TRIM_CODE3 TRIM_CODE4 TRIM_DONE
 xanalog    VDD VSS EN IBIAS FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 TEST VOUT READY
-+ SEARCH0 SEARCH1 SEARCH2 SEARCH3 SEARCH4 VTEST CLK fringepump_analog
++ SEARCH0 SEARCH1 SEARCH2 SEARCH3 SEARCH4 VTEST CLK PWELL1 PWELL2 NWELL1 NWELL2
++ fringepump_analog
+xwells     VDD VSS PWELL1 PWELL2 NWELL1 NWELL2 pump_wells
 xsequencer VTEST VSS REF_CLK CLK TRIM_START FUSE0 FUSE1 FUSE2 FUSE3 FUSE4
 + SEARCH0 SEARCH1 SEARCH2 SEARCH3 SEARCH4 TRIM_CODE0 TRIM_CODE1 TRIM_CODE2 TRIM_CODE3
 + TRIM_CODE4 TRIM_DONE trim_sequencer
@@ -22,7 +24,7 @@ xsequencer VTEST VSS REF_CLK CLK TRIM_START FUSE0 FUSE1 FUSE2 FUSE3 FUSE4
 * Analog top level
 * ------------------------------------------------------------------------------
 .subckt fringepump_analog VDD VSS EN IBIAS FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 TEST VOUT READY
-+ SEARCH0 SEARCH1 SEARCH2 SEARCH3 SEARCH4 VTEST CLK
++ SEARCH0 SEARCH1 SEARCH2 SEARCH3 SEARCH4 VTEST CLK PWELL1 PWELL2 NWELL1 NWELL2
 
 * code select
 xselect VDD VSS TEST FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 SEARCH0 SEARCH1 SEARCH2 SEARCH3
@@ -35,7 +37,6 @@ xphase VDD VSS EN Q QB P1 P2 S1 S2 phase_generator
 
 * doubler and detector
 xcore  VDD VSS EN P1 P2 S1 S2 VOUT PWELL1 PWELL2 NWELL1 NWELL2 pump_core
-xwells VDD VSS PWELL1 PWELL2 NWELL1 NWELL2 pump_wells
 xready VDD VSS EN VOUT IREADY READY ready_detector
 
 * reservoir, 11 units of 74 x 74 um for 90 pF
