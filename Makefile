@@ -30,8 +30,10 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # drawn cells
-# Each cell has its own layout script and sign-off configuration.
-DRAWN := pump_core ready_detector oscillator divider phase_generator trim_select
+# Each cell has its own layout script and sign-off configuration. The analog
+# top places the leaves' GDS, so it is drawn after them.
+LEAVES := pump_core ready_detector oscillator divider phase_generator trim_select
+DRAWN  := $(LEAVES) fringepump_analog
 
 .PHONY: $(DRAWN:%=layout-%)
 layout: $(DRAWN:%=build/gds/%.gds)
@@ -43,12 +45,17 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	LAYOUT_GDS=$@ klayout -zz -r $<
 
+build/gds/fringepump_analog.gds: $(LEAVES:%=build/gds/%.gds)
+
 # layout versus schematic and Magic's extracted netlist
 .PHONY: merged $(DRAWN:%=extract-%) $(DRAWN:%=merged-%)
 extract: $(DRAWN:%=extract-%)
 
-$(DRAWN:%=extract-%): extract-%: build/gds/%.gds build/%.spice
+$(LEAVES:%=extract-%): extract-%: build/gds/%.gds build/%.spice
 	signoff extract -D merged= signoff/$*.toml $*
+
+extract-fringepump_analog: build/gds/fringepump_analog.gds spice/fringepump.spice $(NETLISTS)
+	signoff extract -D merged= signoff/fringepump_analog.toml fringepump_analog
 
 # simulated netlists, parallel fingers merged
 # Always remade from the current layout, so a fault's copy never simulates or
@@ -58,6 +65,20 @@ merged: $(DRAWN:%=merged-%)
 $(DRAWN:%=merged-%): merged-%: extract-%
 	@mkdir -p build/merged
 	python3 layout/merge_fingers.py build/extracted/$*.spice build/merged/$*.spice
+
+# wiring between the blocks, from the top's extraction less the leaves' own,
+# for decks that hold each leaf's extraction
+WIRE_LOADS := python3 layout/wire_loads.py build/extracted/fringepump_analog.spice \
+              spice/fringepump.spice build/extracted
+
+.PHONY: wire-loads
+merged-fringepump_analog: build/wire_loads.spice
+
+build/wire_loads.spice: extract-fringepump_analog $(LEAVES:%=extract-%) layout/wire_loads.py
+	$(WIRE_LOADS) $@
+
+wire-loads: build/wire_loads.spice
+	cp build/wire_loads.spice spice/wire_loads.spice
 
 # pictures of the drawn cells
 plot: $(DRAWN:%=doc/%_layout.png)

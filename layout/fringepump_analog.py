@@ -152,6 +152,7 @@ def path(layer, net, points, width=WIRE):
 
 
 def label(layer, net, x, y, size=0.8):
+    x, y = round(x, 2), round(y, 2)
     top.shapes(LAYER[layer + ".pin"]).insert(pya.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
     top.shapes(LAYER[layer + ".pin"]).insert(pya.DText(net, x, y))
 
@@ -309,7 +310,7 @@ def strap(name, net, block, pin, x, y, side):
     lower = block.pin_layer(pin)
     if lower == "Metal2":
         # A logic row's rail is extended past the block's edge to its stack.
-        rect("Metal2", net, min(x, track.left), track.bottom, max(x, track.right), track.top)
+        rect("Metal2", net, min(x - PAD / 2, track.left), track.bottom, max(x + PAD / 2, track.right), track.top)
         track = pya.DBox(x - PAD / 2, track.bottom, x + PAD / 2, track.top)
     stack(net, x, y, track, lower, "TopMetal2")
     half = STRAP / 2

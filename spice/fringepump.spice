@@ -5,6 +5,11 @@
 * alone, because the trim sequencer sits unpowered behind the VTEST header
 * outside test mode. fringepump adds the routed sequencer, which the flow
 * writes to build/trim_sequencer.spice.
+*
+* fringepump_analog is the reference of the drawn top's LVS, so it holds no
+* wire loads. pump_core's well junctions (pump_wells) stand beside it on its
+* well ports, and decks that simulate each leaf's extraction add the wiring
+* between the blocks from wire_loads.spice.
 
 * ------------------------------------------------------------------------------
 * Macro
@@ -53,16 +58,6 @@ xres9  VOUT VSS cap_cmim w=74u l=74u
 xres10 VOUT VSS cap_cmim w=74u l=74u
 xres11 VOUT VSS cap_cmim w=74u l=74u
 
-* estimated wire loads between blocks
-xwclk    CLK    VSS cparasitic c=8f
-xwq      Q      VSS cparasitic c=5f
-xwqb     QB     VSS cparasitic c=5f
-xwp1     P1     VSS cparasitic c=10f
-xwp2     P2     VSS cparasitic c=10f
-xws1     S1     VSS cparasitic c=10f
-xws2     S2     VSS cparasitic c=10f
-xwiready IREADY VSS cparasitic c=5f
-xwvout   VOUT   VSS cparasitic c=50f
 .ends fringepump_analog
 
 .include pump_wells.spice
