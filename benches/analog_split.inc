@@ -6,7 +6,7 @@
 * every block supply is joined to VDD.
 .subckt fringepump_analog_split VDD_SELECT VDD_OSC VDD_DIV VDD_PHASE VDD_CORE VDD_READY
 + VSS EN IBIAS FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 TEST VOUT READY
-+ SEARCH0 SEARCH1 SEARCH2 SEARCH3 SEARCH4 VTEST CLK
++ SEARCH0 SEARCH1 SEARCH2 SEARCH3 SEARCH4 VTEST CLK PWELL1 PWELL2 NWELL1 NWELL2
 
 * code select
 xselect VDD_SELECT VSS TEST FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 SEARCH0 SEARCH1 SEARCH2 SEARCH3
@@ -17,9 +17,8 @@ xosc   VDD_OSC VSS EN IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK IREADY oscillator
 xdiv   VDD_DIV VSS EN CLK Q QB divider
 xphase VDD_PHASE VSS EN Q QB P1 P2 S1 S2 phase_generator
 
-* doubler and detector, the wells on the core's supply
+* doubler and detector
 xcore  VDD_CORE VSS EN P1 P2 S1 S2 VOUT PWELL1 PWELL2 NWELL1 NWELL2 pump_core
-xwells VDD_CORE VSS PWELL1 PWELL2 NWELL1 NWELL2 pump_wells
 xready VDD_READY VSS EN VOUT IREADY READY ready_detector
 
 * reservoir
@@ -35,14 +34,4 @@ xres9  VOUT VSS cap_cmim w=74u l=74u
 xres10 VOUT VSS cap_cmim w=74u l=74u
 xres11 VOUT VSS cap_cmim w=74u l=74u
 
-* estimated wire loads
-xwclk    CLK    VSS cparasitic c=8f
-xwq      Q      VSS cparasitic c=5f
-xwqb     QB     VSS cparasitic c=5f
-xwp1     P1     VSS cparasitic c=10f
-xwp2     P2     VSS cparasitic c=10f
-xws1     S1     VSS cparasitic c=10f
-xws2     S2     VSS cparasitic c=10f
-xwiready IREADY VSS cparasitic c=5f
-xwvout   VOUT   VSS cparasitic c=50f
 .ends fringepump_analog_split

@@ -12,5 +12,8 @@ rvtest   vtest   0 1meg
 
 * analog top level, with CLK brought out for the trim search
 xdut vdd 0 en ibias fuse0 fuse1 fuse2 fuse3 fuse4 test vout ready
-+ search0 search1 search2 search3 search4 vtest clk fringepump_analog
++ search0 search1 search2 search3 search4 vtest clk pwell1 pwell2 nwell1 nwell2
++ fringepump_analog
 
+* junctions of the core's switch wells, which no extraction holds
+xwells vdd 0 pwell1 pwell2 nwell1 nwell2 pump_wells

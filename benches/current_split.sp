@@ -29,7 +29,12 @@ vammeter_ibias  ibias ibias_pin  dc 0
 
 xdut vdd_select vdd_osc vdd_div vdd_phase vdd_core vdd_ready 0 en ibias_pin
 + fuse0 fuse1 fuse2 fuse3 fuse4 test vout ready
-+ search0 search1 search2 search3 search4 vtest clk fringepump_analog_split
++ search0 search1 search2 search3 search4 vtest clk pwell1 pwell2 nwell1 nwell2
++ fringepump_analog_split
+
+* the core's well junctions on the core's supply, and the wiring between blocks
+xwells vdd_core 0 pwell1 pwell2 nwell1 nwell2 pump_wells
+.include analog_wires.inc
 
 * load, a kit mirror fed from a bench reference as in the pump bench
 vload_ref   load_ref 0 dc {vdd}

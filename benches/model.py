@@ -306,6 +306,7 @@ WHOLE_CIRCUIT = """* model bench: whole circuit at full load through a supply st
 .param i_ref    = 5u
 .include {root}/benches/whole_circuit.inc
 .include {root}/benches/analog_top.inc
+.include {root}/benches/analog_wires.inc
 
 * 100 uA load, a kit mirror fed from a bench reference
 vload_ref   load_ref 0 dc {{vdd}}

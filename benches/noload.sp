@@ -7,6 +7,7 @@
 .param i_ref    = 5u
 .include whole_circuit.inc
 .include analog_top.inc
+.include analog_wires.inc
 
 .csparam vdd_corner = {vdd}
 .csparam enable_time = {t_enable}

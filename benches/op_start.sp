@@ -9,6 +9,7 @@
 .param i_ref    = 5u
 .include whole_circuit.inc
 .include analog_top.inc
+.include analog_wires.inc
 
 * 100 uA load, a kit mirror fed from a bench reference
 vload_ref load_ref 0 dc {vdd}

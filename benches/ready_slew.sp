@@ -9,6 +9,7 @@
 .param v_high   = 1.32
 .include whole_circuit.inc
 .include analog_top.inc
+.include analog_wires.inc
 
 * 100 uA load, a kit mirror fed from a bench reference
 vload_ref load_ref 0 dc {vdd}

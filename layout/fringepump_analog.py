@@ -3,8 +3,7 @@
 # ------------------------------------------------------------------------------
 # Run with klayout -zz -r layout/fringepump_analog.py (KLAYOUT_PATH set to the
 # kit's klayout folder) after the blocks' GDS exist in build/gds. The GDS goes
-# to $LAYOUT_GDS or build/gds/fringepump_analog.gds. LEAVE_OUT names straps to
-# skip, comma-separated, for planted faults.
+# to $LAYOUT_GDS or build/gds/fringepump_analog.gds.
 
 import json
 import os
@@ -13,7 +12,6 @@ import pya
 
 OUT = os.environ.get("LAYOUT_GDS", "build/gds/fringepump_analog.gds")
 BLOCK_DIR = os.path.dirname(OUT) or "."
-LEAVE_OUT = {name for name in os.environ.get("LEAVE_OUT", "").split(",") if name}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -303,9 +301,7 @@ for row in range(RESERVOIR_ROWS):
 # Each block gets one strap a supply from the nearest side of the rings,
 # except the core, which gets two at each end of its supply tracks. A strap
 # lands on the block's own supply track through a stack of vias.
-def strap(name, net, block, pin, x, y, side):
-    if name in LEAVE_OUT:
-        return
+def strap(net, block, pin, x, y, side):
     track = block.pin(pin)
     lower = block.pin_layer(pin)
     if lower == "Metal2":
@@ -336,20 +332,20 @@ def track_y(block, pin):
     return block.pin(pin).center().y
 
 
-strap("core_vss_left", "VSS", core, "VSS", core.x(-270.0), track_y(core, "VSS"), "top")
-strap("core_vdd_left", "VDD", core, "VDD", core.x(-236.5), track_y(core, "VDD"), "top")
-strap("core_vss_right", "VSS", core, "VSS", core.x(270.0), track_y(core, "VSS"), "top")
-strap("core_vdd_right", "VDD", core, "VDD", core.x(236.5), track_y(core, "VDD"), "top")
-strap("oscillator_vss", "VSS", osc, "VSS", osc.x(100.0), track_y(osc, "VSS"), "bottom")
-strap("oscillator_vdd", "VDD", osc, "VDD", osc.x(120.0), track_y(osc, "VDD"), "bottom")
-strap("divider_vdd", "VDD", div, "VDD", div.left - 4.0, track_y(div, "VDD"), "bottom")
-strap("divider_vss", "VSS", div, "VSS", div.right + 4.0, track_y(div, "VSS"), "bottom")
-strap("phase_generator_vss", "VSS", phase, "VSS", phase.right + 3.0, track_y(phase, "VSS"), "bottom")
-strap("phase_generator_vdd", "VDD", phase, "VDD", phase.right + 10.5, track_y(phase, "VDD"), "bottom")
-strap("ready_detector_vdd", "VDD", ready, "VDD", ready.x(20.0), track_y(ready, "VDD"), "bottom")
-strap("ready_detector_vss", "VSS", ready, "VSS", ready.x(140.0), track_y(ready, "VSS"), "right")
-strap("trim_select_vdd", "VDD", select, "VDD", select.x(16.0), track_y(select, "VDD"), "top")
-strap("trim_select_vss", "VSS", select, "VSS", select.x(40.0), track_y(select, "VSS"), "right")
+strap("VSS", core, "VSS", core.x(-270.0), track_y(core, "VSS"), "top")
+strap("VDD", core, "VDD", core.x(-236.5), track_y(core, "VDD"), "top")
+strap("VSS", core, "VSS", core.x(270.0), track_y(core, "VSS"), "top")
+strap("VDD", core, "VDD", core.x(236.5), track_y(core, "VDD"), "top")
+strap("VSS", osc, "VSS", osc.x(100.0), track_y(osc, "VSS"), "bottom")
+strap("VDD", osc, "VDD", osc.x(120.0), track_y(osc, "VDD"), "bottom")
+strap("VDD", div, "VDD", div.left - 4.0, track_y(div, "VDD"), "bottom")
+strap("VSS", div, "VSS", div.right + 4.0, track_y(div, "VSS"), "bottom")
+strap("VSS", phase, "VSS", phase.right + 3.0, track_y(phase, "VSS"), "bottom")
+strap("VDD", phase, "VDD", phase.right + 10.5, track_y(phase, "VDD"), "bottom")
+strap("VDD", ready, "VDD", ready.x(20.0), track_y(ready, "VDD"), "bottom")
+strap("VSS", ready, "VSS", ready.x(140.0), track_y(ready, "VSS"), "right")
+strap("VDD", select, "VDD", select.x(16.0), track_y(select, "VDD"), "top")
+strap("VSS", select, "VSS", select.x(40.0), track_y(select, "VSS"), "right")
 
 
 # ------------------------------------------------------------------------------
