@@ -24,12 +24,16 @@ xosc   vdd 0 en ibias trim0 trim1 trim2 trim3 trim4 clk iready oscillator
 xdiv   vdd 0 en clk q qb divider
 xphase vdd 0 en q qb p1 p2 s1 s2 phase_generator
 
-* loads: ready detector tail, core drivers of about 20 fF, wire loads
+* loads: ready detector tail, core drivers of about 20 fF
 xready iready iready vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
 xp1    p1  0 cap_cmim w=3.65u l=3.65u
 xp2    p2  0 cap_cmim w=3.65u l=3.65u
 xs1    s1  0 cap_cmim w=3.65u l=3.65u
 xs2    s2  0 cap_cmim w=3.65u l=3.65u
-xwclk  clk 0 cparasitic c=8f
-xwq    q   0 cparasitic c=5f
-xwqb   qb  0 cparasitic c=5f
+
+* wiring between the blocks, from the top's extraction, with VOUT quiet
+xwires 0 clk en iready p1 p2 q qb s1 s2 trim0 trim1 trim2 trim3 trim4 0 fringepump_wires
+.include {root}/spice/wire_loads.spice
+
+* the routed sequencer's osc_clk input, as in analog_wires.inc
+xseqclk clk 0 cparasitic c=8.83f

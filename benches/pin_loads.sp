@@ -24,6 +24,7 @@ rbias      ibias      0 10meg
 
 xdut vdd 0 en ibias fuse0 fuse1 fuse2 fuse3 fuse4 test trim_start ref_clk vout ready
 + trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_done fringepump
+.include macro_wires.inc
 cvout vout 0 10p
 
 * ------------------------------------------------------------------------------

@@ -20,6 +20,7 @@ rrefclk  ref_clk    0 1k
 * macro with the routed sequencer behind its header, test outputs into the tester
 xdut vdd 0 en ibias fuse0 fuse1 fuse2 fuse3 fuse4 test trim_start ref_clk vout ready
 + trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_done fringepump
+.include macro_wires.inc
 ctrim0    trim_code0 0 20f
 ctrim1    trim_code1 0 20f
 ctrim2    trim_code2 0 20f

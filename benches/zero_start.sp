@@ -30,6 +30,7 @@ cbias    vdd ibias  0.1p
 * macro, switch gate stand-in and tester loads
 xdut vdd 0 en ibias fuse0 fuse1 fuse2 fuse3 fuse4 test trim_start ref_clk vout ready
 + trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_done fringepump
+.include macro_wires.inc
 xgate1    vout 0 cap_cmim w=57.7u l=57.7u
 xgate2    vout 0 cap_cmim w=57.7u l=57.7u
 cready    ready      0 20f

@@ -19,7 +19,7 @@ END = "<!-- end results -->"
 
 # The netlist that each bench simulates, in the words of the tables. signoff
 # records one word for a run's netlists, given after it in parentheses.
-WHOLE = "whole circuit, pump_core, ready_detector, oscillator and divider extracted, other blocks schematic"
+WHOLE = "whole circuit, every leaf block extracted, estimated wiring between blocks"
 HOLDS = {
     "pump":           WHOLE,
     "noload":         WHOLE,
@@ -33,8 +33,12 @@ HOLDS = {
     "ready_wake":     "ready_detector extracted",
     "ready_step":     "ready_detector extracted",
     "ready_en_level": "ready_detector extracted",
-    "trim":           "oscillator and divider extracted, phase generator schematic",
+    "trim":           "oscillator, divider and phase generator extracted",
     "divider":        "divider extracted",
+    "phase":          "divider and phase generator extracted",
+    "phase_gap":      "phase generator extracted",
+    "header":         "trim_select extracted",
+    "zero_start":     WHOLE + ", routed sequencer",
     "sequencer":      "RTL in Icarus",
     "trim_procedure": "model and RTL in Icarus",
     "flow":           "routed sequencer",

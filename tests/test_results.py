@@ -59,7 +59,7 @@ class Render(unittest.TestCase):
         self.assertEqual(rows["leak"][1], "at most 500 nA")
         self.assertEqual(rows["output"][5], results.WHOLE + " (signoff: extracted)")
         self.assertEqual(rows["frequency"][5],
-                         "oscillator and divider extracted, phase generator schematic (signoff: schematic)")
+                         "oscillator, divider and phase generator extracted (signoff: schematic)")
 
     def test_keeps_text_and_names_run(self):
         text = self.render()
