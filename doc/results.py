@@ -19,7 +19,7 @@ END = "<!-- end results -->"
 
 # The netlist that each bench simulates, in the words of the tables. signoff
 # records one word for a run's netlists, given after it in parentheses.
-WHOLE = "whole circuit, every leaf block extracted, estimated wiring between blocks"
+WHOLE = "whole circuit, every leaf block extracted, wiring between blocks from the top's extraction"
 HOLDS = {
     "pump":           WHOLE,
     "noload":         WHOLE,
@@ -39,6 +39,7 @@ HOLDS = {
     "phase_gap":      "phase generator extracted",
     "header":         "trim_select extracted",
     "zero_start":     WHOLE + ", routed sequencer",
+    "pump_drawn":     "whole circuit, flat extraction of the drawn fringepump_analog",
     "sequencer":      "RTL in Icarus",
     "trim_procedure": "model and RTL in Icarus",
     "flow":           "routed sequencer",
