@@ -163,7 +163,7 @@ The make targets are listed below.
 
 ## 4. Benches
 
-The benches are plain ngspice decks in benches/, except the trim search, the model, the trim procedure, the sequencer, the flow and the well check, which are command benches. Each whole-circuit bench starts from every node at 0 V (`uic`), trims the oscillator at 27 C and 1.2 V with the sequencer's search in one short transient with the supply up (benches/trim_search.ctl), and then runs at the corner from a cold start: VDD ramps from 0 over 1 us, EN rises at 1.2 us, and the figures read the last microsecond, 3 to 4 us after EN. The op_start bench instead starts the whole circuit from its operating point with EN low, and the zero_start bench of signoff/power_up.toml starts the macro with its routed sequencer from an operating point at zero supply, with the options of the datasheet's simulation notes. The model bench runs the core, the clock chain and the detector as blocks and then the whole circuit once through a supply step. The sequencer and trim-procedure benches run in Icarus, the flow bench runs flow/run.sh in its own folder and fails when its routed netlist differs from the one that `make flow` built for the power-down bench, and the well check reads Magic's extraction of the current layout.
+The benches are plain ngspice decks in benches/, except the trim search, the model, the trim procedure, the sequencer, the flow and the well check, which are command benches. Each whole-circuit bench starts from every node at 0 V (`uic`), trims the oscillator at 27 C and 1.2 V with the sequencer's search in one short transient with the supply up (benches/trim_search.ctl), and then runs at the corner from a cold start: VDD ramps from 0 over 1 us, EN rises at 1.2 us, and the figures read the last microsecond, 3 to 4 us after EN. The op_start bench instead starts the whole circuit from its operating point with EN low, and the zero_start bench of signoff/power_up.toml starts the macro with its routed sequencer from an operating point at zero supply, with the options of the datasheet's simulation notes. The whole-circuit benches hold each leaf block's merged extraction inside fringepump_analog, with the wiring between the blocks that layout/wire_loads.py takes from the drawn top's extraction less each leaf's own (spice/wire_loads.spice, placed by benches/analog_wires.inc, and by benches/macro_wires.inc in decks of the macro). The top's flat extraction is not used there, because one pump run on it took 406 CPU s against 339 s with the leaves and the generated loads, with the same lowest output at slow_cold and 1.08 V to 0.2 mV (2.0112 and 2.0114 V, the runs of doc/fringepump_analog_layout.md section 7). signoff/fringepump_analog.toml judges the flat extraction itself on the pump bench at slow_cold (row top_output). The trim bench takes the same loads on CLK, Q, QB, the phases and the trim nets (benches/clock_chain.inc), and every deck without the sequencer also carries its osc_clk input, 8.83 fF on CLK. The model bench runs the core, the clock chain and the detector as blocks and then the whole circuit once through a supply step. The sequencer and trim-procedure benches run in Icarus, the flow bench runs flow/run.sh in its own folder and fails when its routed netlist differs from the one that `make flow` built for the power-down bench, and the well check reads Magic's extraction of the current layout.
 
 The following table gives the CPU time of one run of each bench in the CI run of section 2 (the last column of `python3 tests/bench_times.py build/signoff`, which CI prints), against the CI run at 37c3aa3 before the detector and the oscillator were drawn. It is ngspice's own count, the "Total analysis time" that `rusage time` prints in each run's log, summed over the ngspice runs of a command bench. Benches without ngspice give their wall time. Five configurations shared eight cores, the macro on six of them and every other on one, so the counts include the slowing of a fully loaded machine.
 
