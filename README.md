@@ -27,7 +27,7 @@ The signal flow in normal operation is shown below.
 
 The leaf cells are xschem schematics in xschem/, one cell a file, drawn with wires along their signal paths. spice/fringepump.spice holds the analog top level fringepump_analog, which instantiates them with the 90 pF reservoir, and the macro fringepump, which adds the trim sequencer on its VTEST rail. The sequencer is rtl/trim_sequencer.sv, taken through the stock OpenROAD flow on sg13g2_stdcell by flow/run.sh, and its routed netlist is written by the flow's write_cdl with the kit's CDL and converted to build/trim_sequencer.spice with its wire loads. It runs on VTEST behind a 120 um HV PMOS header in trim_select, decoupled by the flow's decap cells and four thin-oxide NMOS capacitors behind the header. The whole-circuit benches hold fringepump_analog alone, because the sequencer is unpowered outside test mode, and the power-down bench holds the whole macro. model/fringepump_model.sv is a real-number model of the pump whose output follows the supply and the switching frequency, model/fringepump_model_top.sv holds it with an oscillator model and the sequencer RTL behind the macro's own pins, and doc/datasheet.md is the datasheet.
 
-Every leaf block is drawn, each by a layout script of its own with the kit's PCells: pump_core (layout/pump_core.py), the ready detector (layout/ready_detector.py), the oscillator (layout/oscillator.py), the divider (layout/divider.py), the phase generator (layout/phase_generator.py) and trim_select (layout/trim_select.py). Each has its own sign-off configuration of kind analog, and every bench of the macro simulates its extracted netlist, with the parallel fingers that Magic lists one by one merged into one device each (`make merged`, layout/merge_fingers.py). The reservoir and the wiring between blocks are not drawn yet, so the whole-circuit benches keep estimated wire loads on VOUT, CLK, Q, QB, the phases and IREADY. Magic extracts no well junction, so pump_core brings its four switch wells out as ports, and the junction cell spice/pump_wells.spice (the kit's isolbox for each isolated p-well, a deep n-well junction for each transfer-switch n-well) stands beside it in every deck.
+Every leaf block is drawn, each by a layout script of its own with the kit's PCells: pump_core (layout/pump_core.py), the ready detector (layout/ready_detector.py), the oscillator (layout/oscillator.py), the divider (layout/divider.py), the phase generator (layout/phase_generator.py) and trim_select (layout/trim_select.py). Each has its own sign-off configuration of kind analog, and every bench of the macro simulates its extracted netlist, with the parallel fingers that Magic lists one by one merged into one device each (`make merged`, layout/merge_fingers.py). The analog top fringepump_analog is drawn from them with the reservoir and the wiring between blocks (layout/fringepump_analog.py), and the whole-circuit benches take that wiring's loads from its extraction (section 4). Magic extracts no well junction, so pump_core brings its four switch wells out as ports, and the junction cell spice/pump_wells.spice (the kit's isolbox for each isolated p-well, a deep n-well junction for each transfer-switch n-well) stands beside it in every deck.
 
 ## 2. Results
 
@@ -193,6 +193,8 @@ pump_core measures 559.6 x 379.3 um. The two halves are mirror images about the 
 
 The ready detector (166.9 x 194.8 um) has its 17 divider units in one array in one orientation, interleaved between the VOUT and VDD dividers with a dummy at each end, and its input pair split A B B A in one n-well (doc/ready_detector_layout.md). The oscillator (458.0 x 62.3 um) is one row of devices above a channel of tracks, with the reference mirror, the bias diode, the fixed part and the five binary-weighted bits as unit fingers in one row closed by dummies, and its input pair split A B B A (doc/oscillator_layout.md). The divider (68.1 x 31.1 um) and the phase generator (149.1 x 30.2 um) are each a row of PMOS above a row of NMOS on shared VDD and VSS rails with a channel of Metal4 tracks between them, and each has a row of its own on the block alone: Q's duty cycle at a 20 MHz clock (signoff/divider.toml) and the smallest non-overlap gap (signoff/phase_generator.toml). trim_select (167.9 x 138.0 um) holds the VTEST header, its MOS decoupling and the select bits in four rows, with the header's drop at the sequencer's mean test-mode current as its row (signoff/trim_select.toml). Every layout script reads the design-rule values that it uses by name from the kit's technology file. The nets that the benches probe inside the drawn cells carry labels in their top cells, so the extractions keep their names.
 
+The analog top fringepump_analog (947.9 x 516.6 um, 0.490 mm2) is drawn by layout/fringepump_analog.py. It places the six leaf blocks' GDS, draws the 11 reservoir units in two columns at the left, VDD and VSS as two rings with a strap into each block, and the wiring between the blocks, VOUT on 10 um of TopMetal1 (doc/fringepump_analog_layout.md). pump_core's four well nets are ports of the top, so pump_wells stands beside it in every deck and its LVS sees no isolbox. The top exceeds the plan's 0.34 mm2 for the whole macro (signoff/pending, analog_top_area).
+
 The planted faults are listed below, each with the check that catches it, and each rebuilds only what that check reads. The CI run of section 2 caught every fault but ready_offset_length.
 
 | Fault | Kind | Slip | Build | Caught by |
@@ -203,13 +205,14 @@ The planted faults are listed below, each with the check that catches it, and ea
 | tests/faults/oscillator_pair_well_via.patch | layout | the n-well tap of the oscillator's input pair loses its Via1 | layout of oscillator | lvs of oscillator |
 | tests/faults/ready_offset_length.patch | circuit | the detector's offset segment RA drawn 1.35 um long for 13.50 um, in its layout and schematic | merged netlist of ready_detector | not caught: the trip stays at 1.779 VDD or above (signoff/pending) |
 | tests/faults/ready_divider_unit_width.patch | circuit, moves a figure of the model | unit RO6 of the VOUT divider drawn at twice the unit width, in its layout and schematic, so the rising trip that the model takes from the detector falls from about 1.82 to 1.70 to 1.74 VDD, below the ready deck's slow window | merged netlist of ready_detector | row ready_threshold |
+| tests/faults/top_divider_vss_strap.patch | layout | the divider's VSS strap from the top's ring left out | layout of fringepump_analog | lvs of fringepump_analog |
 | tests/faults/sequencer_short_window.patch | logic | the count window closes after 15 reference cycles instead of 16 | none | row sequencer_bench |
 
 No slip of the offset segment alone can bring the drawn detector's trip below 1.75 VDD: with RA left out altogether the trip computed from the resistor squares is 1.764 VDD (doc/notes/ready_detector-offset-fault-catch.md). The fault therefore stays planted as a listed miss, and fringepump's verdict is SIGNOFF OPEN.
 
 ## 6. Open items
 
-signoff/pending lists every row that is not met and every part of the specification that is not built yet, each with its reason, and CI prints it whole. The reservoir, the wiring between blocks and the macro's top level with its LEF are not drawn yet. The rest are design risks and misses: the uncaught offset fault, the efficiency and READY stretch rows, the whole-circuit CPU time, the switch resistance against its budget, the well forward bias in the first cycles, unmodelled well junctions, simulator stalls that the benches step around rather than mend, the detector's area and wake margin, and the oscillator's code steps at slow_cold.
+signoff/pending lists every row that is not met and every part of the specification that is not built yet, each with its reason, and CI prints it whole. The macro's top level, with the routed sequencer placed, its boundary pins and its LEF, is not drawn yet, and the analog top exceeds its area budget. The rest are design risks and misses: the uncaught offset fault, the efficiency and READY stretch rows, the whole-circuit CPU time, the switch resistance against its budget, the well forward bias in the first cycles, unmodelled well junctions, simulator stalls that the benches step around rather than mend, the detector's area and wake margin, and the oscillator's code steps at slow_cold.
 
 ## 7. Design notes
 

@@ -210,29 +210,34 @@ Efficiency at 100 uA against supply counts every block and the reference current
 
 ## 8. Layout
 
-Every leaf block is drawn, each by a layout script of its own with the kit's PCells, and each is clean in the kit's DRC deck and matches its schematic in LVS. Every whole-circuit and block bench simulates their merged extractions. The reservoir and the wiring between blocks are not drawn yet, so the whole-circuit benches keep estimated loads on VOUT and the clock and phase nets. The drawn sizes and the estimates for the rest are given in the following table.
+Every block is drawn, each by a layout script of its own with the kit's PCells, and each is clean in the kit's DRC deck and matches its schematic in LVS. The analog top fringepump_analog places the six leaf blocks, draws the 11 reservoir units and the wiring between them, and is itself clean in DRC and matched in LVS on its flat extraction (doc/fringepump_analog_layout.md). Every whole-circuit and block bench simulates the leaves' merged extractions, and the whole-circuit benches add the wiring between blocks taken from the top's extraction. The drawn sizes are given in the following table.
 
 | Block | Size | Area (mm2) | Source |
 |---|---|---|---|
 | pump_core | 559.6 x 379.3 um | 0.212 | drawn |
 | ready_detector | 166.9 x 194.8 um | 0.033 | drawn |
 | oscillator | 458.0 x 62.3 um | 0.029 | drawn |
-| reservoir | 11 units of 74 x 74 um with their spacing | about 0.070 | estimated |
-| trim sequencer | 172.1 x 172.1 um die of the flow | 0.030 | placed and routed |
+| reservoir | 2 x 6 slots of 75.2 um, 11 units of 74 x 74 um | 0.068 | drawn |
 | trim_select | 167.9 x 138.0 um | 0.023 | drawn |
 | divider | 68.1 x 31.1 um | 0.002 | drawn |
 | phase_generator | 149.1 x 30.2 um | 0.005 | drawn |
-| Macro | | about 0.40 before the top-level wiring | estimated |
+| fringepump_analog, with its supply rings | 947.9 x 516.6 um | 0.490 | drawn |
+| trim sequencer | 172.1 x 172.1 um die of the flow | 0.030 | placed and routed |
+| Macro | | about 0.52 before its top level | estimated |
 
-The estimate exceeds the plan's 0.34 mm2, mostly because the detector's and the oscillator's rows of unit devices are longer than their schematic sizes suggest. The MIM area is 104,626 um2 drawn (104,186 um2 in pump_core's flying capacitors and boosters, 324 um2 in the ready detector and 116 um2 in the oscillator) and 60,236 um2 in the 11 undrawn reservoir units, 164,862 um2 in all. That is 94.3% of the 174,800 um2 per chip that rule MIM.gR recommends (SG13G2 Layout Rules, section 6.11), so a chip that places the macro has about 9,900 um2 of MIM left within that recommendation. The drawn figure is the merged MIM layer (36/0) of each block's GDS, counted with KLayout. trim_select holds no MIM.
+The analog top alone exceeds the plan's 0.34 mm2 for the whole macro, because the blocks' own bounding boxes and the reservoir already take 0.371 mm2, mostly in the detector's and the oscillator's rows of unit devices (signoff/pending, analog_top_area). The MIM area of the drawn top is 164,862 um2: 104,186 um2 in pump_core's flying capacitors and boosters, 60,236 um2 in the reservoir, 324 um2 in the ready detector and 116 um2 in the oscillator. That is 94.3% of the 174,800 um2 per chip that rule MIM.gR recommends (SG13G2 Layout Rules, section 6.11), so a chip that places the macro has about 9,900 um2 of MIM left within that recommendation. The figure is the merged MIM layer (36/0) of the GDS, counted with KLayout. trim_select holds no MIM.
 
 pump_core's two halves are mirror images about the centre line, each flying capacitor is a 3 x 3 array of 75 x 75 um cap_cmim units, and the drivers, switches with their tie devices and boosters sit in one row below the arrays (doc/pump_core_layout.md). The ready detector's VOUT and VDD dividers are 17 rhigh units in one array in a common orientation with a dummy at each end, and its input pair is split A B B A in one n-well (doc/ready_detector_layout.md). The oscillator's charging mirror, the fixed part and the bias diode are unit devices in one row with dummies at both ends, beside the ramp and reference capacitors, and its comparator pair is split A B B A (doc/oscillator_layout.md). The divider and the phase generator are each one row of PMOS above one row of NMOS on shared VDD and VSS rails (doc/divider_layout.md, doc/phase_generator_layout.md). trim_select holds the VTEST header, its MOS decoupling and the five select bits in four rows (doc/trim_select_layout.md).
 
 ![pump_core layout](pump_core_layout.png)
 
+The analog top places the reservoir in two columns at the left, the clock chain along the bottom with the phase generator nearest the core's switches, and the ready detector and trim_select in a column at the core's right, the detector next to the core's output. VDD and VSS are two rings with a strap into each block, and VOUT runs on 10 um of TopMetal1 from the core to the reservoir and the detector.
+
+![fringepump_analog layout](fringepump_analog_layout.png)
+
 The MIM arrays must be kept clear by the integrator. The flying capacitors' bottom plates (Metal5) swing from VSS to VDD and their top plates (TopMetal1) from VDD to 2 VDD at the switching frequency, so a wire routed over the arrays on TopMetal2, or under them on Metal1 to Metal4, picks up a 1.2 V square wave at 10 MHz through the plate, and any capacitance added to a plate is charged every cycle: 0.1 pF more on a bottom plate costs about 1.2 uA from VDD at 1.2 V, about 0.4% of efficiency at full load. Every figure of section 6 was extracted without metal fill. The integrator must therefore route nothing over or under pump_core's arrays and the reservoir, and exclude fill there with the kit's nofill layers (Metal1 to Metal5, TopMetal1 and TopMetal2 nofill, datatype 23, or NoMetFiller, 160/0; SG13G2 Layout Rules, sections 5.18, 5.23 and 5.26), and check the chip's metal density rules (Mn.j, TM1.c and TM2.c) with the arrays excluded.
 
-The trim sequencer is placed and routed by the stock OpenROAD flow on sg13g2_stdcell (section 10). The macro has no top-level layout and no LEF yet.
+The trim sequencer is placed and routed by the stock OpenROAD flow on sg13g2_stdcell (section 10). The macro's top level, with the sequencer placed beside fringepump_analog, its boundary pins and its LEF, is not drawn yet.
 
 ## 9. Power-down
 
@@ -385,7 +390,7 @@ The following were not run, and no figure in this datasheet rests on them.
 
 - The trim procedure of section 11 was not simulated end to end with the transistor oscillator and the routed sequencer together. It runs end to end in Icarus on the model of the macro (section 12.3), whose oscillator model follows the transistor sweep of section 7, and picks the same code as the ngspice trim search at typical.
 - The routed sequencer was simulated in SPICE unpowered in the power-down bench, and powered only over the five oscillator edges of the VTEST testbench, at typical and slow_cold. fast_hot was not run there, and the testbench holds trim_select and the sequencer alone, with the oscillator replaced by a clock source. Its timing comes from OpenSTA on the flow's parasitics, one extraction corner for both timing corners, and no gate-level simulation with delays was run.
-- Only pump_core, the ready detector and the oscillator are drawn. The divider, phase generator, trim_select and the reservoir are schematics with estimated wire loads, the wiring between blocks is estimated, and the macro has no layout of its own, so no DRC, LVS or extraction of the whole macro was run.
+- The whole-circuit benches simulate each leaf's extraction with the wiring between blocks taken from the analog top's extraction, and the top's flat extraction was simulated only in the row top_output, at slow_cold and 1.08 V. The macro's own top level, with the routed sequencer placed, is not drawn, so no DRC, LVS or extraction of the whole macro was run, and the wiring between fringepump_analog and the sequencer is not in any deck.
 - No noise analysis and no latch-up or substrate-injection simulation was run. In the first cycles after EN the switch wells of the extracted core forward-bias for a few nanoseconds (signoff/pending, core_well_forward_bias).
 - Mismatch samples were run only where the specification asks for them (ready trips and trimmed frequency).
 - The model bench and the whole-circuit benches ran at the three sign-off corners only. The block benches also ran at the crossings of the ranges, outside CI, in doc/crossings.md.
