@@ -370,7 +370,7 @@ The records that are too long for CI (the output from 0 to 300 uA and 20 sleep a
 
 ## 13. Simulation notes
 
-The macro's netlists are simulated in ngspice with the kit's corner libraries and the options in the following table. Every figure of this datasheet was made with them, and a deck of the whole macro needs all three. signoff/power_up.toml runs the macro with exactly these options from an operating point at zero supply (rows zero_start_op and zero_start_ready at slow_cold).
+The macro's netlists are simulated in ngspice with the kit's corner libraries and the options in the following table. A deck of the whole macro needs all three. Every whole-circuit figure of this datasheet was made with all three, and the figures of single blocks with the first two. signoff/power_up.toml runs the macro with exactly these options from an operating point at zero supply (rows zero_start_op and zero_start_ready at slow_cold).
 
 | Option | Value | Reason |
 |---|---|---|
