@@ -175,20 +175,20 @@ The drawn blocks alone meet their own rows: core_output (pump_core, lowest VOUT 
 | oscillator_trimmed | 8.5 to 11.5 MHz | 9.47 to 10.4 MHz | 9.327 to 10.3 MHz | 9.48 to 10.43 MHz | oscillator extracted, divider and phase generator schematic (signoff: schematic) | trim |
 <!-- end results -->
 
-The supply current divides between the blocks as in the following table, at typical with no load and at 100 uA (`make current-split`, records/current_split.txt). Each block is on its own ammeter, wired as in fringepump_analog, and the means are taken over the same last microsecond as the no-load and pump benches. pump_core, the ready detector and the oscillator are their merged extractions, and the other blocks are schematics.
+The supply current divides between the blocks as in the following table, at typical with no load and at 100 uA (`make current-split`, records/current_split.txt). Each block is on its own ammeter, wired as in fringepump_analog, and the means are taken over the same last microsecond as the no-load and pump benches. Every leaf block is its merged extraction, with the wiring between blocks from the analog top's extraction.
 
 | Block | No load (uA) | 100 uA load (uA) |
 |---|---|---|
-| pump_core with its wells | 34.20 | 245.40 |
-| oscillator | 12.97 | 12.97 |
+| pump_core with its wells | 34.12 | 246.16 |
+| oscillator | 13.10 | 13.10 |
+| phase_generator | 8.56 | 8.56 |
 | IBIAS reference, into the pin | 5.09 | 5.09 |
-| phase_generator | 4.49 | 4.49 |
 | ready_detector | 3.14 | 3.15 |
-| divider | 0.96 | 0.96 |
+| divider | 3.13 | 3.13 |
 | trim_select | under 0.001 | under 0.001 |
-| Total from VDD | 60.85 | 272.06 |
+| Total from VDD | 67.15 | 279.19 |
 
-The bench's load mirror sinks 105.60 uA, so the core draws 34.20 uA above twice the load, 3.41 pC per cycle at the trimmed 10.03 MHz, and the efficiency is 74.97%. The oscillator's comparator bias was doubled to drive its drawn wiring, which is most of the rise from the schematic's 7.1 uA. Three attempts at the efficiency stretch row are in doc/notes/efficiency-stretch-attempts.md.
+The bench's load mirror sinks 105.57 uA, so the core draws 34.12 uA above twice the load, 3.40 pC per cycle at the trimmed 10.03 MHz, and the efficiency is 72.84%. The phase generator and the divider charge their drawn wiring and the wiring between blocks every cycle, and the oscillator's comparator bias was doubled to drive its drawn wiring. Three attempts at the efficiency stretch row are in doc/notes/efficiency-stretch-attempts.md.
 
 ## 7. Typical curves
 
