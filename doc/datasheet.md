@@ -33,15 +33,15 @@ The signal flow in normal operation is shown below.
 
 ## 3. Pins
 
-The pins of the macro are listed in the following table. Every logic input drives transistor gates alone, so it draws no DC current and needs no defined level while its own domain is unpowered. The loads are the input capacitance at 1 MHz at typical and 1.2 V, in power-down with test mode off (`make pin-loads`, records/pin_loads.txt).
+The pins of the macro are listed in the following table. Every logic input drives transistor gates alone, so it draws no DC current and needs no defined level while its own domain is unpowered. The loads are the input capacitance at 1 MHz at typical and 1.2 V, in power-down with test mode off, on the drawn blocks with the wiring between them from the analog top's extraction (`make pin-loads`, records/pin_loads.txt). EN's load is mostly that wiring, about 90 fF in the top's channel. TEST and FUSE[4:0] took 6.8 and 5.3 fF with trim_select as a schematic, and their rise on its extraction was not split further.
 
 | Pin | Direction | Domain | Description | Levels | Load |
 |---|---|---|---|---|---|
 | VDD, VSS | supply | | 1.08 to 1.32 V, ground | | |
-| EN | input | VDD | high runs the pump, low is power-down | CMOS, table below | 77.0 fF |
+| EN | input | VDD | high runs the pump, low is power-down | CMOS, table below | 183.5 fF |
 | IBIAS | current input | VDD | reference current sunk by the macro, off in power-down | section 5 | |
-| FUSE[4:0] | input | VDD | oscillator code from the fuses outside the macro | CMOS, rail to rail | 5.3 to 5.6 fF |
-| TEST | input | VDD | test mode: powers the trim sequencer and selects its code | CMOS, rail to rail | 6.8 fF |
+| FUSE[4:0] | input | VDD | oscillator code from the fuses outside the macro | CMOS, rail to rail | 16.6 to 18.3 fF |
+| TEST | input | VDD | test mode: powers the trim sequencer and selects its code | CMOS, rail to rail | 122.0 fF |
 | TRIM_START | input | VTEST | low resets the sequencer, the rising edge starts the search | CMOS on VTEST | 3.3 fF |
 | REF_CLK | input | VTEST | 1 MHz reference clock from the tester | CMOS on VTEST | 16.7 fF |
 | VOUT | output | VOUT | boosted output, 90 pF on-chip reservoir | about 2 VDD | section 5 |
@@ -62,13 +62,16 @@ Inside the ready detector EN passes through two inverters on VDD before it reach
 
 The buffer switches at 0.471 to 0.491 VDD over the three corners at 1.08 and 1.32 V, and its output is at its rail with EN at 0.7 VDD and at 0.3 VDD (`make en-threshold`, extracted detector). The oscillator, divider and pump_core also take EN, and their own switching points were not measured for this table. With EN held at 1.08 V on a 1.32 V supply and VOUT at 1.93 VDD, READY stays high, and the rising trip lies within 0.00001 VDD of the trip with EN at VDD (ready_en_level bench of signoff/review_cases.toml, every corner, extracted detector).
 
-When VDD rises from 1.08 to 1.32 V in 100 ns with VOUT held at 2.07 V, below the trip at the new supply, READY falls 0.25 us (fast_hot) to 0.34 us (slow_cold) after the step begins (ready_step bench of signoff/review_cases.toml, extracted detector, CI run of section 14). With the pump running, VOUT follows a rising supply only with the output's own time constant, so READY keeps its meaning (high only with VOUT at or above 1.75 VDD) up to a certain slew. The following table gives whole-circuit runs at slow_cold and full load in which the supply rises from 1.08 to 1.32 V over three times, 1.4 us after EN (`make ready-slew`, records/ready_slew.txt, every block extracted).
+When VDD rises from 1.08 to 1.32 V in 100 ns with VOUT held at 2.07 V, below the trip at the new supply, READY falls 0.25 us (fast_hot) to 0.34 us (slow_cold) after the step begins (ready_step bench of signoff/review_cases.toml, extracted detector, CI run of section 14). With the pump running, VOUT follows a rising supply only with the output's own time constant, so READY keeps its meaning (high only with VOUT at or above 1.75 VDD) up to a certain slew. The following table gives whole-circuit runs at slow_cold and full load in which the supply rises from 1.08 to 1.32 V over four times, 1.4 us after EN (`make ready-slew`, records/ready_slew.txt, every block extracted).
 
-| Rise time | Slew | Lowest VOUT/VDD | READY high below 1.75 VDD | READY low |
+| Rise time | Slew | Lowest VOUT/VDD | READY high below 1.75 VDD | READY low after the rise begins |
 |---|---|---|---|---|
-SLEWTABLE
+| 100 ns | 2.4 V/us | 1.649 | 104 ns | 368 ns |
+| 200 ns | 1.2 V/us | 1.720 | 47 ns | 332 ns |
+| 300 ns | 0.8 V/us | 1.754 | 0 ns | 241 ns |
+| 1 us | 0.24 V/us | 1.828 | 0 ns | 0 ns |
 
-READY therefore keeps its meaning for supply slews up to 0.8 V/us. A faster rise can leave READY high for up to its response time while VOUT is below 1.75 VDD.
+READY therefore keeps its meaning for supply slews up to 0.8 V/us, at which VOUT comes within 0.004 VDD of 1.75 VDD. A faster rise leaves READY high for up to its response time while VOUT is below 1.75 VDD. A rise near that slew can also take VOUT below the falling trip of about 1.80 VDD while it stays above 1.75 VDD, so READY falls for a while although VOUT meets its limit.
 
 ## 4. Absolute maximum ratings
 
