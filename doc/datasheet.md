@@ -320,33 +320,35 @@ The core run is one transient. The load steps from 50 to 150 uA at 1.08 V, the s
 
 ### 12.2 Comparison with the transistors
 
-The whole circuit (pump_core, the ready detector and the oscillator as their merged extractions, every other block as its schematic) runs one transient in the same bench. VDD ramps up over 1 us, EN rises at 1.2 us with VOUT at ground, and a 100 uA kit mirror loads the output. At 2.6 us the supply steps in 100 ns to the far end of the range, which is 1.08 V at typical and fast_hot and 1.32 V at slow_cold, and the run ends at 3.8 us. The transistors' mean output is taken over the last four switching periods (between rising edges of Q) before the step and before the end, and the bench stops if their two halves differ by more than 2 mV, and the model is driven through the same step with the measured load currents in Icarus (model/supply_step_tb.sv). model.vout_error_mv, which the specification's row model_agreement holds to 30 mV, is the larger of the two windows' errors. The READY time error (model less transistors, from EN) is printed and gates nothing. No comparison point is one that a parameter was fitted on: the core was fitted alone at 50 and 150 uA, and the comparison is the whole circuit with its own clock chain and detector at 100 uA.
+The whole circuit (every leaf block as its merged extraction, with the wiring between blocks from the top's extraction) runs one transient in the same bench. VDD ramps up over 1 us, EN rises at 1.2 us with VOUT at ground, and a 100 uA kit mirror loads the output. At 2.6 us the supply steps in 100 ns to the far end of the range, which is 1.08 V at typical and fast_hot and 1.32 V at slow_cold, and the run ends at 3.8 us. The transistors' mean output is taken over the last four switching periods (between rising edges of Q) before the step and before the end, and the bench stops if their two halves differ by more than 2 mV, and the model is driven through the same step with the measured load currents in Icarus (model/supply_step_tb.sv). model.vout_error_mv, which the specification's row model_agreement holds to 30 mV, is the larger of the two windows' errors. The READY time error (model less transistors, from EN) is printed and gates nothing. No comparison point is one that a parameter was fitted on: the core was fitted alone at 50 and 150 uA, and the comparison is the whole circuit with its own clock chain and detector at 100 uA.
 
-The parameters and the agreement are given in the following table, from the model bench in the CI run at 37c3aa3, with pump_core as its merged extracted netlist and the detector and oscillator as schematics. With both drawn, the CI run of section 14 gives model_agreement as 3.52, 4.19 and 3.33 mV at typical, slow_cold and fast_hot. `make records` runs the same bench (`signoff sim signoff/fringepump.toml model --corner CORNER --out build/records/model_CORNER`). The row is met at every corner with a margin of at least 25.8 mV in both runs.
+The parameters and the agreement are given in the following table, from the model bench of `make records` on every drawn block with the top's wiring (`signoff sim signoff/fringepump.toml model --corner CORNER --out build/records/model_CORNER`), the same bench and netlists as the CI run of section 14. The row is met at every corner with a margin of at least 16.8 mV.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Trim code | 15 | 16 | 14 |
-| f (MHz) | 9.921 | 9.761 | 10.060 |
-| t0 (ns) | 1.9 | 2.7 | 1.5 |
+| Trim code | 12 | 15 | 10 |
+| f (MHz) | 10.078 | 9.332 | 10.436 |
+| t0 (ns) | 5.2 | 8.6 | 3.7 |
 | Cfly (pF) | 76.05 | 68.44 | 83.66 |
-| a, b (V) | 2.0052, 0.0122 | 1.9977, 0.0032 | 2.0018, 0.0072 |
-| Rout at 1.08 and 1.32 V (ohm) | 805.4, 678.5 | 993.0, 763.3 | 693.8, 615.6 |
-| Rsw at 1.08 and 1.32 V (ohm) | 142.7, 15.7 | 244.5, 14.8 | 99.7, 21.5 |
-| k | 0.368 | 0.427 | 0.341 |
-| Rising and falling trip over VDD | 1.8212, 1.8024 | 1.8206, 1.8017 | 1.8223, 1.8036 |
-| Blanking timer alone (us) | 0.494 | 0.649 | 0.383 |
-| tb (us) | 0.620 | 0.847 | 0.474 |
+| a, b (V) | 2.0057, 0.0129 | 1.9989, 0.0045 | 2.0001, 0.0052 |
+| Rout at 1.08 and 1.32 V (ohm) | 799.4, 671.2 | 1007.5, 790.2 | 685.6, 599.7 |
+| Rsw at 1.08 and 1.32 V (ohm) | 147.0, 18.8 | 224.6, 7.3 | 112.9, 26.9 |
+| k | 0.365 | 0.436 | 0.334 |
+| Rising and falling trip over VDD | 1.8219, 1.8017 | 1.8213, 1.8010 | 1.8231, 1.8029 |
+| Blanking timer alone (us) | 0.694 | 0.898 | 0.557 |
+| tb (us) | 0.848 | 1.165 | 0.656 |
 | Supply of the two windows (V) | 1.20, 1.08 | 1.08, 1.32 | 1.32, 1.08 |
-| Load in the two windows (uA) | 105.6, 104.6 | 104.6, 106.8 | 106.5, 104.7 |
-| VOUT at the corner's supply, transistors and model (V) | 2.3172, 2.3157 | 2.0508, 2.0503 | 2.5688, 2.5695 |
-| VOUT at the far supply, transistors and model (V) | 2.0660, 2.0690 | 2.5547, 2.5524 | 2.0789, 2.0820 |
-| Error at the corner's and the far supply (mV) | -1.56, +3.07 | -0.46, -2.38 | +0.73, +3.07 |
-| READY after EN, transistors and model (us) | 0.707, 0.621 | 0.915, 0.847 | 0.571, 0.475 |
-| READY time error (us) | -0.086 | -0.068 | -0.096 |
-| vout_error_mv | 3.07 | 2.38 | 3.07 |
+| Load in the two windows (uA) | 105.6, 104.5 | 104.5, 106.8 | 106.5, 104.7 |
+| VOUT at the corner's supply, transistors and model (V) | 2.3114, 2.3163 | 2.0384, 2.0489 | 2.5660, 2.5711 |
+| VOUT at the far supply, transistors and model (V) | 2.0564, 2.0697 | 2.5488, 2.5497 | 2.0727, 2.0832 |
+| Error at the corner's and the far supply (mV) | +4.86, +13.22 | +10.51, +0.82 | +5.15, +10.58 |
+| READY after EN, transistors and model (us) | 0.978, 0.848 | 1.345, 1.165 | 0.772, 0.656 |
+| READY time error (us) | -0.130 | -0.180 | -0.117 |
+| Lowest VOUT/VDD from the step on | 1.890 | 1.649 | 1.907 |
+| READY high below 1.75 VDD after the step (ns) | 0 | 105 | 0 |
+| vout_error_mv | 13.22 | 10.51 | 10.58 |
 
-The model's output differs from the transistors' by at most 3.1 mV at either supply. Its READY comes 0.07 to 0.10 us early. The cause was not traced. The detector's bias comes from the oscillator in the whole circuit and from a bench mirror in its own runs, and the transistors' output rises in steps of one half period where the model's is a single pole.
+The model's output differs from the transistors' by at most 13.2 mV at either supply, against 3.1 mV when the divider, phase generator and trim_select were schematics with estimated wiring, and it lies above the transistors' in all six windows. Its READY comes 0.12 to 0.18 us early. Neither cause was traced. The detector's bias comes from the oscillator in the whole circuit and from a bench mirror in its own runs, and the transistors' output rises in steps of one half period where the model's is a single pole. At slow_cold the supply steps up, and READY stays high for 105 ns after the step while VOUT is below 1.75 VDD (section 3).
 
 The model takes both trips from the ready deck's run, never from constants. The planted fault ready_divider_unit_width (unit RO6 of the detector's VOUT divider drawn at twice its width) moves the rising trip from 1.821 to 1.705 VDD at typical. READY then rises before the deck's slow window (1.78 to 1.89 VDD), so the deck prints no rising trip and ready_threshold fails. The model bench's figure rise_ratio, the model's own rising trip, goes with it: the bench stops with "the ready run left no trip_ratio" and prints no vout_error_mv. CI reruns only ready_threshold under this fault, and the model bench was not run under it (the trip was checked on the ready deck alone with the patched schematic).
 
