@@ -387,9 +387,9 @@ A transient of the whole circuit must also limit its step to 0.2 ns while the pu
 
 ## 14. Runs and what was not run
 
-Every figure of sections 6 and 9 comes from one run of .ci/run on a fresh clone of commit 0708bb3 (`signoff run` on every configuration in signoff/: pump_core, ready_detector and review_cases SIGNOFF PASS, fringepump and oscillator SIGNOFF OPEN with only the items of signoff/pending open). The flow's figures in section 10 come from the same run, and the VTEST figures from `make vtest`, whose routed sequencer and trim_select are unchanged. The parameter table of section 12.2 is from the CI run at 37c3aa3, on the schematic detector and oscillator, and was not written again for this revision. The model bench of the CI run at 0708bb3 gives model_agreement as in section 6. The curves of section 7 and doc/model_records.md come from `make records`, `make model-records` and `make plots` on this revision's drawn blocks. The later commits of this revision change only documents, signoff/pending and the table generator doc/results.py.
+Every figure of sections 6 and 9 comes from one run of .ci/run on a fresh clone of commit CICOMMIT (`signoff run` on every configuration in signoff/, CIVERDICTS). The flow's figures in section 10 come from the same run. The VTEST figures come from `make vtest` on trim_select's extraction with its MOS decoupling. The parameter table of section 12.2, the curves of section 7 and doc/model_records.md come from `make records`, `make model-records` and `make plots`, and the current split of section 6, the pin loads of section 3 and the slews of section 3 from `make current-split`, `make pin-loads` and `make ready-slew`, all run outside CI on the circuits and benches of the CI run. The later commits of this revision change only documents, signoff/pending and the records that these targets wrote.
 
-The current split of section 6 comes from `make current-split` (runs in build/current_split), the IBIAS range of section 5 from `make ibias-range` (runs in build/ibias_range), the pin loads of section 3 from `make pin-loads` and EN's levels from `make en-threshold`, all run outside CI on the drawn detector and oscillator at commit 0981104 or later, whose circuits and bench stimuli equal those of the CI run (the later commits add only ngspice's CPU count to some decks). The frequency row was not run with mismatch at the ends of the IBIAS range, the no-load bench was not run there, and the pump bench did not run at fast_hot there.
+The IBIAS range of section 5 (`make ibias-range`) was run on the circuits of commit 914dff8, with the divider, phase generator and trim_select as schematics and estimated wiring between blocks, and was not run again. EN's levels (`make en-threshold`) come from the ready detector alone, whose netlist has not changed since that commit. The frequency row was not run with mismatch at the ends of the IBIAS range, the no-load bench was not run there, and the pump bench did not run at fast_hot there.
 
 The following were not run, and no figure in this datasheet rests on them.
 
