@@ -61,6 +61,14 @@ class Render(unittest.TestCase):
         self.assertEqual(rows["frequency"][5],
                          "oscillator, divider and phase generator extracted (signoff: schematic)")
 
+    def test_bench_named_alike_in_another_configuration(self):
+        row = {"name": "top", "figure": "pump.vout_min_v", "min": 1.95, "unit": "V"}
+        values = {"top": [("slow_cold", 2.0, "layout")]}
+        top = results.table([row], values, "fringepump_analog")[2]
+        macro = results.table([row], values, "fringepump")[2]
+        self.assertIn("flat extraction of the drawn fringepump_analog (signoff: layout)", top)
+        self.assertIn(results.WHOLE + " (signoff: layout)", macro)
+
     def test_keeps_text_and_names_run(self):
         text = self.render()
         self.assertIn("Text before.", text)
