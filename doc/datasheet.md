@@ -286,10 +286,10 @@ The sequencer's figures are given in the following table.
 | Die | 172.1 x 172.1 um, 49% utilisation |
 | Setup slack, slow and fast Liberty | 21.9 ns, 23.6 ns |
 | Hold slack, slow and fast Liberty | 0.297 ns, 0.095 ns |
-| Code nearest 10 MHz on the corner sweeps of section 7 | 12 (typical), 15 (slow_cold), 9 (fast_hot) |
+| Code nearest 10 MHz on the corner sweeps of section 7 | 12 (typical), 16 (slow_cold), 9 (fast_hot) |
 | Code found by the ngspice search of the pump bench (CI run) | 12 (typical), 15 (slow_cold), 10 (fast_hot) |
 | Code found by the sequencer on the model of the macro at typical | 12, as the ngspice search |
-| VTEST in power-down at fast_hot | 0.05 mV |
+| VTEST in power-down at fast_hot (powerdown bench, CI run) | 0.12 mV |
 
 The clocks are constrained at 25 ns (osc_clk) and 1000 ns (ref_clk), asynchronous to each other, with each crossing bounded by one oscillator period and TRIM_START's path false, because it reaches only the reset synchronisers.
 
