@@ -35,5 +35,5 @@ xs2    s2  0 cap_cmim w=3.65u l=3.65u
 xwires 0 clk en iready p1 p2 q qb s1 s2 trim0 trim1 trim2 trim3 trim4 0 fringepump_wires
 .include {root}/spice/wire_loads.spice
 
-* the routed sequencer's osc_clk input, as in analog_wires.inc
-xseqclk clk 0 cparasitic c=8.83f
+* the routed sequencer's osc_clk input
+.include {root}/benches/sequencer_clock.inc
