@@ -31,7 +31,7 @@ Every leaf block is drawn, each by a layout script of its own with the kit's PCe
 
 ## 2. Results
 
-Every figure below comes from one run of .ci/run on a fresh clone of commit eac39ef with an empty HOME, which exited 0 after 35 minutes on 8 cores. pump_core, ready_detector, oscillator, divider, phase_generator, trim_select, fringepump_analog, power_up and review_cases gave SIGNOFF PASS, and fringepump gave SIGNOFF OPEN with only the items of signoff/pending open. The tables are written from its sign-off reports by doc/results.py (`make results`), and `signoff sim signoff/CONFIG.toml BENCH --corner CORNER` runs the same decks with the same seeds. Each table gives, for every row, the worst figure at each corner over the row's samples and supplies (a range where the row has two limits or none). The netlist column says what the bench holds, and in parentheses the word that signoff records for the run: "layout" and "configured" for drawn cells' merged extractions, "schematic" wherever a run also holds a cell that has no layout of its own, such as the routed sequencer's standard cells. The later commits of this revision change only documents, signoff/pending, the records written outside CI and the table generator doc/results.py with its test.
+Every figure below comes from one run of .ci/run on a fresh clone of commit eac39ef with an empty HOME, which exited 0 after 35 minutes on 8 cores. pump_core, ready_detector, oscillator, divider, phase_generator, trim_select, fringepump_analog, power_up and review_cases gave SIGNOFF PASS, and fringepump gave SIGNOFF OPEN with only the items of signoff/pending open. The tables are written from its sign-off reports by doc/results.py (`make results`), and `signoff sim signoff/CONFIG.toml BENCH --corner CORNER` runs the same decks with the same seeds. Each table gives, for every row, the worst figure at each corner over the row's samples and supplies (a range where the row has two limits or none). The netlist column says what the bench holds, and in parentheses the word that signoff records for the run: "layout" and "configured" for drawn cells' merged extractions, "schematic" wherever a run also holds a cell that has no layout of its own, such as the routed sequencer's standard cells. The later commits of this revision change only documents, signoff/pending, the records written outside CI and the table generator doc/results.py with its test, apart from commit d7a784d, which moves the sequencer's clock-input load into an include of its own and leaves every deck's netlist as it was. A second clean-clone CI run at d7a784d exited 0 after 34.5 minutes with the same verdicts.
 
 The binding rows of the specification and its stretch rows (signoff/fringepump.toml) are given first.
 

@@ -415,7 +415,7 @@ A transient of the whole circuit must also limit its step to 0.2 ns while the pu
 
 ## 14. Runs and what was not run
 
-Every figure of sections 6 and 9 comes from one run of .ci/run on a fresh clone of commit eac39ef (`signoff run` on every configuration in signoff/, with an empty HOME, exit 0 after 35 minutes on 8 cores: pump_core, ready_detector, oscillator, divider, phase_generator, trim_select, fringepump_analog, power_up and review_cases SIGNOFF PASS, fringepump SIGNOFF OPEN with only the items of signoff/pending open). The flow's figures in section 10 come from the same run. The VTEST figures come from `make vtest` on trim_select's extraction with its MOS decoupling. The parameter table of section 12.2, the curves of section 7 and doc/model_records.md come from `make records`, `make model-records` and `make plots`, and the current split of section 6, the pin loads of section 3 and the slews of section 3 from `make current-split`, `make pin-loads` and `make ready-slew`, all run outside CI on the circuits and benches of the CI run. The later commits of this revision change only documents, signoff/pending, the records that these targets wrote and the table generator doc/results.py with its test.
+Every figure of sections 6 and 9 comes from one run of .ci/run on a fresh clone of commit eac39ef (`signoff run` on every configuration in signoff/, with an empty HOME, exit 0 after 35 minutes on 8 cores: pump_core, ready_detector, oscillator, divider, phase_generator, trim_select, fringepump_analog, power_up and review_cases SIGNOFF PASS, fringepump SIGNOFF OPEN with only the items of signoff/pending open). The flow's figures in section 10 come from the same run. The VTEST figures come from `make vtest` on trim_select's extraction with its MOS decoupling. The parameter table of section 12.2, the curves of section 7 and doc/model_records.md come from `make records`, `make model-records` and `make plots`, and the current split of section 6, the pin loads of section 3 and the slews of section 3 from `make current-split`, `make pin-loads` and `make ready-slew`, all run outside CI on the circuits and benches of the CI run. The later commits of this revision change only documents, signoff/pending, the records that these targets wrote and the table generator doc/results.py with its test, apart from commit d7a784d, which moves the sequencer's clock-input load into an include of its own and leaves every deck's netlist as it was. A second clean-clone CI run at d7a784d exited 0 after 34.5 minutes with the same verdicts.
 
 The IBIAS range of section 5 (`make ibias-range`) was run on the circuits of commit 914dff8, with the divider, phase generator and trim_select as schematics and estimated wiring between blocks, and was not run again. EN's levels (`make en-threshold`) come from the ready detector alone, whose netlist has not changed since that commit. The frequency row was not run with mismatch at the ends of the IBIAS range, the no-load bench was not run there, and the pump bench did not run at fast_hot there.
 
