@@ -425,7 +425,7 @@ undrawn, is planned for the next revision.
 ===============================
 
 The macro after the repairs of section 5 was read as a whole, and held-out
-whole-circuit runs were made again on the merged extracted core. Five faults
+whole-circuit runs were made again on the merged extracted core. Six faults
 were shown. Each is mended or stated as below, with the run that covers it.
 
 .. list-table::
@@ -496,3 +496,9 @@ were shown. Each is mended or stated as below, with the run that covers it.
        count ("Total analysis time") beside its wall time, and the README's
        table and signoff/pending judge the targets on it.
      - CI's bench time table
+   * - N6
+     - EN at 0.3 or 0.7 VDD, EN high while VDD ramps, or a code trimmed at
+       5 uA and run at 4 uA each missed a row at slow_cold or fast_hot.
+     - medium
+     - Datasheet conditions, no circuit change.
+     - no bench

@@ -164,7 +164,7 @@ The supply current divides between the blocks as in the following table, at typi
 
 The core draws 34.12 uA above twice the 105.57 uA that the load mirror sinks, 3.40 pC per cycle at 10.03 MHz. The drawn blocks and their wiring raise the supply current with no load from 60.85 uA, with the divider and the phase generator as schematics and estimated wiring, to 67.15 uA, mostly in the phase generator (4.49 to 8.56 uA) and the divider (0.96 to 3.13 uA), which now charge their own drawn wiring and the wiring between blocks every cycle. Efficiency at typical falls from 75.0% to 72.8% in this run, and the oscillator's comparator bias, doubled to drive its drawn wiring, already cost 1.4 points before. Three attempts at the 78% stretch are recorded in doc/notes/efficiency-stretch-attempts.md: IBIAS at 2.5 uA (78.19%, but the trim search runs out of codes at slow_cold), the two bottom plates joined in the non-overlap gap (78.27%, a change of pump_core's schematic and layout) and both (80.13%), all on the schematic oscillator.
 
-The records too long for CI use the model through `make model-records`: the output from 0 to 300 uA and 20 sleep and wake cycles at each corner, with the parameters of the model bench, in doc/model_records.md. The lowest VTEST of the routed sequencer at the counter's largest carry, with trim_select's MOS decoupling, is 1.156 V at typical and 1.041 V at slow_cold, 96.4% of VDD at both (`make vtest`, records/vtest.txt). The IBIAS range of 4 to 6 uA, the pin loads and EN's levels are in the datasheet, from `make ibias-range`, `make pin-loads` and `make en-threshold`.
+The records too long for CI use the model through `make model-records`: the output from 0 to 300 uA and 20 sleep and wake cycles at each corner, with the parameters of the model bench, in doc/model_records.md. The lowest VTEST of the routed sequencer at the counter's largest carry, with trim_select's MOS decoupling, is 1.156 V at typical and 1.041 V at slow_cold, 96.4% of VDD at both (`make vtest`, records/vtest.txt). The IBIAS range of 4 to 6 uA, the pin loads and the levels of the ready detector's EN buffer are in the datasheet, from `make ibias-range`, `make pin-loads` and `make en-threshold`.
 
 The shortest bench of each block was run at the crossings of the ranges (`make crossings`, doc/crossings.md) before the detector and the oscillator were drawn, and was not run again on the drawn blocks.
 

@@ -33,12 +33,12 @@ The signal flow in normal operation is shown below.
 
 ## 3. Pins
 
-The pins of the macro are listed in the following table. Every logic input drives transistor gates alone, so it draws no DC current and needs no defined level while its own domain is unpowered. The loads are the input capacitance at 1 MHz at typical and 1.2 V, in power-down with test mode off, on the drawn blocks with the wiring between them from the analog top's extraction (`make pin-loads`, records/pin_loads.txt). EN's load is mostly that wiring, about 90 fF in the top's channel. TEST and FUSE[4:0] took 6.8 and 5.3 fF with trim_select as a schematic, and their rise on its extraction was not split further.
+The pins of the macro are listed in the following table. Every logic input drives transistor gates alone, so it draws no DC current, and every logic input but EN needs no defined level while its own domain is unpowered. The loads are the input capacitance at 1 MHz at typical and 1.2 V, in power-down with test mode off, on the drawn blocks with the wiring between them from the analog top's extraction (`make pin-loads`, records/pin_loads.txt). EN's load is mostly that wiring, about 90 fF in the top's channel. TEST and FUSE[4:0] took 6.8 and 5.3 fF with trim_select as a schematic, and their rise on its extraction was not split further.
 
 | Pin | Direction | Domain | Description | Levels | Load |
 |---|---|---|---|---|---|
 | VDD, VSS | supply | | 1.08 to 1.32 V, ground | | |
-| EN | input | VDD | high runs the pump, low is power-down | CMOS, table below | 183.5 fF |
+| EN | input | VDD | high runs the pump, low is power-down. Must be held low while VDD ramps and raised once VDD is within 1.08 to 1.32 V (section 9) | CMOS, rail to rail | 183.5 fF |
 | IBIAS | current input | VDD | reference current sunk by the macro, off in power-down | section 5 | |
 | FUSE[4:0] | input | VDD | oscillator code from the fuses outside the macro | CMOS, rail to rail | 16.6 to 18.3 fF |
 | TEST | input | VDD | test mode: powers the trim sequencer and selects its code | CMOS, rail to rail | 122.0 fF |
@@ -53,14 +53,16 @@ VTEST is the sequencer's own rail, fed from VDD through the header in trim_selec
 
 TRIM_CODE and TRIM_DONE are valid only in test mode. Outside it the sequencer is unpowered, and these outputs must not be used.
 
-Inside the ready detector EN passes through two inverters on VDD before it reaches the divider switches, the bias switch and the blanking timer, so a high EN below VDD still closes the switches fully. The input levels of EN at that buffer are given in the following table.
+EN also drives the oscillator's IBIAS cut switch and the enable gates of the oscillator, divider, phase generator and pump_core directly, so with EN at 0.3 VDD the power-down current at fast_hot misses its limit, and with EN at 0.7 VDD the output misses 1.95 V at slow_cold.
+
+Inside the ready detector EN passes through two inverters on VDD before it reaches the divider switches, the bias switch and the blanking timer, so a high EN below VDD still closes the switches fully. The following table gives the input levels at that buffer, and they hold for the detector's buffer alone, not for the EN pin.
 
 | Parameter | Min | Max | Unit |
 |---|---|---|---|
 | VIH, EN high | 0.7 VDD | VDD | V |
 | VIL, EN low | 0 | 0.3 VDD | V |
 
-The buffer switches at 0.471 to 0.491 VDD over the three corners at 1.08 and 1.32 V, and its output is at its rail with EN at 0.7 VDD and at 0.3 VDD (`make en-threshold`, extracted detector). The oscillator, divider and pump_core also take EN, and their own switching points were not measured for this table. With EN held at 1.08 V on a 1.32 V supply and VOUT at 1.93 VDD, READY stays high, and the rising trip lies within 0.00001 VDD of the trip with EN at VDD (ready_en_level bench of signoff/review_cases.toml, every corner, extracted detector).
+The buffer switches at 0.471 to 0.491 VDD over the three corners at 1.08 and 1.32 V, and its output is at its rail with EN at 0.7 VDD and at 0.3 VDD (`make en-threshold`, extracted detector). With EN held at 1.08 V on a 1.32 V supply and VOUT at 1.93 VDD, READY stays high, and the rising trip lies within 0.00001 VDD of the trip with EN at VDD (ready_en_level bench of signoff/review_cases.toml, every corner, extracted detector).
 
 When VDD rises from 1.08 to 1.32 V in 100 ns with VOUT held at 2.07 V, below the trip at the new supply, READY falls 0.25 us (fast_hot) to 0.34 us (slow_cold) after the step begins (ready_step bench of signoff/review_cases.toml, extracted detector, CI run of section 14). With the pump running, VOUT follows a rising supply only with the output's own time constant, so READY keeps its meaning (high only with VOUT at or above 1.75 VDD) up to a certain slew. The following table gives whole-circuit runs at slow_cold and full load in which the supply rises from 1.08 to 1.32 V over four times, 1.4 us after EN (`make ready-slew`, records/ready_slew.txt, every block extracted).
 
@@ -103,7 +105,7 @@ The macro is specified over the following conditions.
 | External load capacitance on VOUT (switch gate) | | 10 | | pF |
 | REF_CLK frequency, test mode | | 1 | | MHz |
 
-IBIAS may lie anywhere from 4 to 6 uA. The following table gives the runs at both ends of that range (`make ibias-range`, records/ibias_range.txt), with the drawn detector and oscillator and the extracted core, and every row that they measure holds. The pump figures come from the current split bench at 100 uA, and the trim figures from the trim bench at the corner's own supply and temperature, without mismatch. The trim search takes up the comparator's delay, which grows as its bias falls, with codes 5 to 24. At 2.5 uA the search ran out of codes at slow_cold on the schematic oscillator (doc/notes/efficiency-stretch-attempts.md), which is why the range stops at 4 uA. READY stays within the 2 us limit at both ends, but above the 1 us stretch at slow_cold.
+IBIAS may lie anywhere from 4 to 6 uA. The following table gives the runs at both ends of that range (`make ibias-range`, records/ibias_range.txt), with the drawn detector and oscillator and the extracted core, and every row that they measure holds. The pump figures come from the current split bench at 100 uA, and the trim figures from the trim bench at the corner's own supply and temperature, without mismatch, with the code trimmed at the run's own IBIAS. The frequency row therefore holds over 4 to 6 uA only with the code trimmed at the IBIAS of use, and a code trimmed at 5 uA and run at 4 uA misses it at slow_cold. The trim search takes up the comparator's delay, which grows as its bias falls, with codes 5 to 24. At 2.5 uA the search ran out of codes at slow_cold on the schematic oscillator (doc/notes/efficiency-stretch-attempts.md), which is why the range stops at 4 uA. READY stays within the 2 us limit at both ends, but above the 1 us stretch at slow_cold.
 
 | Corner | IBIAS | VOUT | EN to READY | Efficiency | Trim code | Trimmed frequency |
 |---|---|---|---|---|---|---|
@@ -274,6 +276,8 @@ The trim sequencer is placed and routed by the stock OpenROAD flow on sg13g2_std
 
 With EN low the oscillator stops, the divider is reset, every phase is held inactive, the drivers' header opens, both detector dividers and all bias are cut, READY is forced low and the IBIAS input floats. VOUT keeps its charge, apart from the load and leakage. The trim sequencer is powered through an HV PMOS header only while TEST is high, and isolation gates on VDD hold its outputs at the code multiplexer. The power-down current at fast_hot, with the routed sequencer behind its header, is given in section 6.
 
+EN must be held low while VDD ramps and raised once VDD is within its operating range, because pump_core precharges its gate boosters only while EN is low. With EN high during the ramp the output can stay below 1.95 V with READY low at slow_cold.
+
 ## 10. Trim sequencer
 
 The sequencer sets the five code bits from the top. Each trial waits two reference cycles for the oscillator to settle and counts oscillator cycles over 16 reference cycles. A bit is kept while the count stays at or below 320 (20 MHz against 1 MHz). The code above the chosen one is always the last rejected trial, so its count is kept, and the nearer of the two counts to 320 gives the result. The residual error is therefore half a trim step. A count below 160 ends the search in a failed state, with TRIM_DONE low and TRIM_CODE at 0, and the oscillator returns to FUSE[4:0]. The counter runs on the oscillator clock and is started, stopped and read through two-flop synchronisers with a handshake. A search takes about 114 reference cycles, 114 us at 1 MHz, and one more trial of about 23 cycles when it ends at code 0.
@@ -305,7 +309,7 @@ The sequencer runs from VTEST, which an HV PMOS header of 120/0.45 um in trim_se
 
 The code is found on the tester at 27 C and 1.2 V and then programmed into the fuses. The steps are as follows.
 
-1. Apply VDD at 1.2 V and the 5 uA IBIAS, raise EN and wait for READY. The oscillator runs only with EN high and IBIAS on.
+1. Apply VDD at 1.2 V and the reference current that will bias the macro in use, raise EN and wait for READY. The oscillator runs only with EN high and IBIAS on.
 2. Raise TEST. The sequencer is powered, and its code replaces FUSE[4:0] at the oscillator.
 3. Apply the 1 MHz REF_CLK.
 4. Raise TRIM_START. Its rising edge starts the search.
@@ -417,7 +421,7 @@ A transient of the whole circuit must also limit its step to 0.2 ns while the pu
 
 Every figure of sections 6 and 9 comes from one run of .ci/run on a fresh clone of commit eac39ef (`signoff run` on every configuration in signoff/, with an empty HOME, exit 0 after 35 minutes on 8 cores: pump_core, ready_detector, oscillator, divider, phase_generator, trim_select, fringepump_analog, power_up and review_cases SIGNOFF PASS, fringepump SIGNOFF OPEN with only the items of signoff/pending open). The flow's figures in section 10 come from the same run. The VTEST figures come from `make vtest` on trim_select's extraction with its MOS decoupling. The parameter table of section 12.2, the curves of section 7 and doc/model_records.md come from `make records`, `make model-records` and `make plots`, and the current split of section 6, the pin loads of section 3 and the slews of section 3 from `make current-split`, `make pin-loads` and `make ready-slew`, all run outside CI on the circuits and benches of the CI run. The later commits of this revision change only documents, signoff/pending, the records that these targets wrote and the table generator doc/results.py with its test, apart from commit d7a784d, which moves the sequencer's clock-input load into an include of its own and leaves every deck's netlist as it was. A second clean-clone CI run at d7a784d exited 0 after 34.5 minutes with the same verdicts.
 
-The IBIAS range of section 5 (`make ibias-range`) was run on the circuits of commit 914dff8, with the divider, phase generator and trim_select as schematics and estimated wiring between blocks, and was not run again. EN's levels (`make en-threshold`) come from the ready detector alone, whose netlist has not changed since that commit. The frequency row was not run with mismatch at the ends of the IBIAS range, the no-load bench was not run there, and the pump bench did not run at fast_hot there.
+The IBIAS range of section 5 (`make ibias-range`) was run on the circuits of commit 914dff8, with the divider, phase generator and trim_select as schematics and estimated wiring between blocks, and was not run again. The EN buffer's levels (`make en-threshold`) come from the ready detector alone, whose netlist has not changed since that commit. The failing cases of sections 3, 5 and 9 (EN at 0.3 and 0.7 VDD, EN high while VDD ramps, and a code trimmed at 5 uA and run at 4 uA) come from single runs on the flat extraction of fringepump_analog, with the routed sequencer for the power-down current, and no bench or make target of the project repeats them. The frequency row was not run with mismatch at the ends of the IBIAS range, the no-load bench was not run there, and the pump bench did not run at fast_hot there.
 
 The following were not run, and no figure in this datasheet rests on them.
 
