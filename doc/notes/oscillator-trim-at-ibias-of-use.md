@@ -6,7 +6,7 @@ The trim procedure trimmed with a 5 uA IBIAS, while section 5 of the datasheet l
 
 ## 2. Cause
 
-The ramp current and the reference voltage both follow IBIAS, so the ideal period is set by the code, RREF and CRAMP alone. The comparator's bias also comes from IBIAS, and its delay, a part of every period, grows as that bias falls. The trim search takes up the delay at the IBIAS where it runs, and at 4 uA a code found at 5 uA leaves the longer delay uncorrected. The figures of `make ibias-range` trim again at each IBIAS, so they never showed a code carried from one reference current to another.
+The ramp current and the reference voltage both follow IBIAS, so the ideal period is set by the code, RREF and CRAMP alone. The comparator's bias also comes from IBIAS, and its delay, a part of every period, grows as that bias falls. The trim search takes up the delay at the IBIAS where it runs, and at 4 uA a code found at 5 uA leaves the longer delay uncorrected. No run separated the comparator's delay from the other effects of the lower bias, so this cause is inferred from the trim codes of `make ibias-range`, which move from 11 at 6 uA to 24 at 4 uA at slow_cold. The figures of `make ibias-range` trim again at each IBIAS, so they never showed a code carried from one reference current to another.
 
 ## 3. Fix
 
