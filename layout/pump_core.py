@@ -51,6 +51,7 @@ Vn_b1 = RULES["Vn_b1"]     # Via2 to Via4 space in arrays
 Mn_b  = RULES["Mn_b"]      # Metal2 to Metal5 space
 TV1_a = RULES["TV1_a"]     # TopVia1 size
 TV1_b = RULES["TV1_b"]     # TopVia1 space
+TV1_d = RULES["TV1_d"]     # TopMetal1 enclosure of TopVia1
 TM1_b = RULES["TM1_b"]     # TopMetal1 space
 
 GAP_DEVICE = 1.5
@@ -523,9 +524,15 @@ for side, net, layer, x, y_from, width in straps:
     vertical.append((layer, net, side.box(x - half_width, low, x + half_width, high)))
     land = (x - half_width, y_track - width_track / 2, x + half_width, y_track + width_track / 2)
     if layer == "TopMetal1":
-        side.rect("Metal5", land[0], land[1], land[2], land[3])
-        via_array(side, "TopVia1", *land, TV1_a, TV1_b, 0.42)
-        vertical.append(("Metal5", net, side.box(*land)))
+        # The landing is at least one TopVia1 tall with TV1.d of TopMetal1 about
+        # it, which a 0.4 um track is not; Metal5 and TopMetal1 cover it whole.
+        tall = max(width_track, TV1_a + 2 * TV1_d)
+        pad = (land[0], y_track - tall / 2, land[2], y_track + tall / 2)
+        side.rect("TopMetal1", *pad)
+        side.rect("Metal5", *pad)
+        via_array(side, "TopVia1", *pad, TV1_a, TV1_b, TV1_d)
+        vertical.append(("Metal5", net, side.box(*pad)))
+        vertical.append(("TopMetal1", net, side.box(*pad)))
     via_array(side, "Via4", *land, Vn_a, Vn_b1, 0.1)
     xs.extend([absolute(side, x - half_width), absolute(side, x + half_width)])
 
